@@ -51,16 +51,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD))/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-# the stress table is read from the th_bootsw netlist, so that netlist is rebuilt first
+# the capacitor array is the only schematic typed out by a script
 schematics:
-	python3 scripts/schematics/bootsw.py
-	python3 scripts/schematics/switches.py
-	python3 scripts/schematics/clkgen.py
-	python3 scripts/schematics/ota.py
 	python3 scripts/caparray_sizes.py --schematic xschem/th_caparray.sch
-	python3 scripts/schematics/clkgen_benches.py
-	$(MAKE) $(BUILD)/xschem/th_bootsw.spice
-	python3 scripts/schematics/bootsw_stress_table.py
 
 run: all
 	signoff sim signoff/mudth.toml func --corner $(CORNER)

@@ -71,7 +71,8 @@ make check
 Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which `.ci/run` prints. `make blocks` runs the block benches of
 `benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make schematics`
-types out the schematics again from their generators in `scripts/`.
+types out the regular capacitor array again from `scripts/caparray_sizes.py`. Every other
+schematic is edited in xschem.
 
 The tools are ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130
 PDK at `$PDK_ROOT`. `.ci/run` installs pytest and NumPy where they are missing and fails when a tool
