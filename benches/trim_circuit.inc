@@ -1,9 +1,9 @@
 * trim bench circuit: the tester through d_cosim, then ripple on the supply and on both inputs
 .include spice/mudth.spice
 
-* 50 mVpp at 1 MHz on the supply and the input common mode from 13 us, and a 50 mV
-* common-mode input step at 12 us
-.param ripple_start=13u ripple_peak=25m cm_step_time=12u cm_step=50m
+* 50 mVpp at 1 MHz on the supply and the input common mode from 14 us, and a 50 mV
+* common-mode input step at 13 us
+.param ripple_start=14u ripple_peak=25m cm_step_time=13u cm_step=50m
 vsup vdd_dc 0 {vdd}
 vsup_ripple vdd_pin vdd_dc sin(0 {ripple_peak} 1meg {ripple_start})
 vsense vdd_pin vdd 0

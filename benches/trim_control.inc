@@ -3,11 +3,12 @@
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(tester_done) v(tester_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 0.5n 15.5u
++ v(xdut.xcore.x_p) v(xdut.xcore.x_n)
+tran 0.5n 16.5u
 let vd_out = v(voutp) - v(voutn)
 
-meas tran done find v(tester_done) at=15.4u
-meas tran fault find v(tester_fault) at=15.4u
+meas tran done find v(tester_done) at=16.4u
+meas tran fault find v(tester_fault) at=16.4u
 if done < 0.5
   echo "error: the tester sequence did not finish"
   quit 1
@@ -17,43 +18,48 @@ if fault > 0.5
   quit 1
 end
 
+* summing node of the side under test where each measurement starts, 160 ns after entry
+meas tran fgmt_x_p_start find v(xdut.xcore.x_p) at=1715n
+meas tran fgmt_x_n_mid_start find v(xdut.xcore.x_n) at=4715n
+meas tran fgmt_x_n_code_start find v(xdut.xcore.x_n) at=7715n
+
 * code from the trim pins
 let code = 0
 let weight = 16
-meas tran bit4 find v(trim4) at=15.4u
-meas tran bit3 find v(trim3) at=15.4u
-meas tran bit2 find v(trim2) at=15.4u
-meas tran bit1 find v(trim1) at=15.4u
-meas tran bit0 find v(trim0) at=15.4u
+meas tran bit4 find v(trim4) at=16.4u
+meas tran bit3 find v(trim3) at=16.4u
+meas tran bit2 find v(trim2) at=16.4u
+meas tran bit1 find v(trim1) at=16.4u
+meas tran bit0 find v(trim0) at=16.4u
 let half = 0.8
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 echo "code = $&code"
 echo "$&code" > trim_code.txt
 
-* floor window: samples 50 to 59, no ripple; ripple window: samples 67 to 76
+* floor window: samples 55 to 64, no ripple; ripple window: samples 72 to 81
 shell rm -f ripple_samples.txt
-let k = 50
-while k < 60
+let k = 55
+while k < 65
   let read = 95.25n + k*200n + 90n
   meas tran held find vd_out at=$&read
   echo "floor $&read $&held" >> ripple_samples.txt
   let k = k + 1
 end
-let k = 67
-while k < 77
+let k = 72
+while k < 82
   let read = 95.25n + k*200n + 90n
   meas tran held find vd_out at=$&read
   echo "ripple $&read $&held" >> ripple_samples.txt
   let k = k + 1
 end
 
-* common-mode step: samples 57 to 59 before it, 62 to 64 after it
+* common-mode step: samples 62 to 64 before it, 67 to 69 after it
 let before = 0
 let after = 0
 let k = 0
 while k < 3
-  let read_before = 95.25n + (57 + k)*200n + 90n
-  let read_after = 95.25n + (62 + k)*200n + 90n
+  let read_before = 95.25n + (62 + k)*200n + 90n
+  let read_after = 95.25n + (67 + k)*200n + 90n
   meas tran held_before find vd_out at=$&read_before
   meas tran held_after find vd_out at=$&read_after
   let before = before + held_before/3

@@ -8,10 +8,24 @@ atester [d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d
 
 * test pins, 0/vdd with 0.5 ns edges through 50 ohm
 .model tester_pin dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)
-apins [d_test_en d_test_side d_test_sel d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [test_en_drive test_side_drive test_sel_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive] tester_pin
+apins [d_test_en d_test_side d_test_sel d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [test_en_drive test_side_drive test_sel_drive trim4_set trim3_set trim2_set trim1_set trim0_set] tester_pin
 rtest_en test_en_drive test_en 50
 rtest_side test_side_drive test_side 50
 rtest_sel test_sel_drive test_sel 50
+
+* The trim code is held by a register on the macro's own vdd, so the pins carry its ripple as the
+* tie-offs of side p do. Two inverters on vdd stand in for the register's output stage.
+.subckt trim_register_output in out vdd
+xpa mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna mid in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb out mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends trim_register_output
+xtrim4 trim4_set trim4_drive vdd trim_register_output
+xtrim3 trim3_set trim3_drive vdd trim_register_output
+xtrim2 trim2_set trim2_drive vdd trim_register_output
+xtrim1 trim1_set trim1_drive vdd trim_register_output
+xtrim0 trim0_set trim0_drive vdd trim_register_output
 rtrim4 trim4_drive trim4 50
 rtrim3 trim3_drive trim3 50
 rtrim2 trim2_drive trim2 50

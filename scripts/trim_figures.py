@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the trim bench from the files its deck writes in the run folder:
-ratio mismatch after trim and at mid code from the MIM values, and the rejection
-and floor of the held-sample DFT."""
+ratio mismatch after trim and at mid code from the MIM values, the rejection
+and floor of the held-sample DFT, and the FGMT's error on e_p - e_n."""
 import argparse
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -33,6 +35,29 @@ def read_code(path):
     return int(value)
 
 
+def read_ratio_errors(lines):
+    """e_p and e_n at mid code, in percent, as the tester prints them."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*fgmt_e_([a-z]+)_pct\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in ("p", "n"):
+            continue
+        side = match.group(1)
+        if side in found:
+            raise TrimError(f"fgmt_e_{side}_pct is printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TrimError(f"fgmt_e_{side}_pct: '{match.group(2)}' is not a number")
+        if not math.isfinite(value):
+            raise TrimError(f"fgmt_e_{side}_pct is {value}")
+        found[side] = value
+    for side in ("p", "n"):
+        if side not in found:
+            raise TrimError(f"the log holds no fgmt_e_{side}_pct")
+    return found["p"], found["n"]
+
+
 def figures(folder, ripple_peak=25e-3, frequency=1e6):
     try:
         with open(os.path.join(folder, "cap_values.txt")) as handle:
@@ -42,6 +67,8 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         _, _, mid_code = ratio_from_caps.ratio_mismatch(values, SIDE_P_CODE)
         ripple = ripple_dft.figures(ripple_dft.read_windows(os.path.join(folder, "ripple_samples.txt")),
                                     frequency, ripple_peak)
+        with open(os.path.join(folder, "run.log")) as handle:
+            error_p, error_n = read_ratio_errors(handle.readlines())
     except (OSError, ratio_from_caps.CapError, ripple_dft.RecordError) as error:
         raise TrimError(str(error))
     result = {
@@ -49,6 +76,7 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         "residual_signed_pct": residual,
         "mid_code_pct": abs(mid_code),
         "mid_code_signed_pct": mid_code,
+        "fgmt_error_pct": error_p - error_n - mid_code,
     }
     result.update(ripple)
     return result

@@ -7,8 +7,12 @@
 // Every phase starts 15 ns past a multiple of 20 ns, so each reading falls 2 ns before an edge of the
 // bench's 5 MHz clock (95 ns + k*100 ns), and the two plates' triangles start 1000 ns apart. The clock's
 // feedthrough then lands on the same readings of both plates and cancels in e.
+// Test mode is entered only at StartNs plus whole clock periods, where clk is high, so every side starts
+// from track with x at vcmx and f at vcmo.
 module mudth_tester #(
   parameter real StartNs = 1400.0,
+  parameter real ClockNs = 200.0,
+  parameter real ExitNs = 400.0,
   parameter real EntryNs = 155.0,
   parameter real SwitchNs = 160.0,
   parameter real SelectNs = 280.0,
@@ -47,6 +51,7 @@ module mudth_tester #(
 
   real drift, cs_up, cs_down, cf_up, cf_down;
   real error_p, error_n_mid, error_n_code, step;
+  real left;
   int first, final_code;
 
   // one meter reading per DAC step, taken at the end of the step so that the fit sees settled plateaus and
@@ -98,11 +103,30 @@ module mudth_tester #(
 
   // Each plate is ramped up and back down over the same codes. The sides are switched only with vtest at
   // rest and the meter settled, because the node that starts floating keeps the level it had at the switch.
-  task automatic measure_side(input logic side, output real hold, output real up_cs, output real down_cs,
+  task automatic enter_test(input logic side);
+    test_side = side;
+    test_en = 1'b1;
+    #(EntryNs);
+  endtask
+
+  task automatic leave_test();
+    dac = '0;
+    test_sel = 1'b0;
+    test_en = 1'b0;
+  endtask
+
+  // normal mode for at least ExitNs from the last exit, up to the next entry instant
+  task automatic wait_for_entry(input real left);
+    real now, next;
+    now = $realtime;
+    next = StartNs + $ceil((left + ExitNs - StartNs) / ClockNs) * ClockNs;
+    #(next - now);
+  endtask
+
+  task automatic measure_side(output real hold, output real up_cs, output real down_cs,
                               output real up_cf, output real down_cf, output int status);
     real drift_before, drift_after;
     status = Ok;
-    test_side = side;
     #(SwitchNs);
     hold_phase(drift_before, status);
 
@@ -138,7 +162,10 @@ module mudth_tester #(
   endtask
 
   task automatic test_side_at(input logic side, input real expected, output real error, output int status);
-    measure_side(side, drift, cs_up, cs_down, cf_up, cf_down, status);
+    enter_test(side);
+    measure_side(drift, cs_up, cs_down, cf_up, cf_down, status);
+    leave_test();
+    left = $realtime;
     error = not_a_number();
     if (status == Ok)
       judge_side(cs_up, cs_down, cf_up, cf_down, drift, expected, status, error);
@@ -146,14 +173,13 @@ module mudth_tester #(
 
   task automatic trim_sequence(output int status);
     #(StartNs);
-    test_en = 1'b1;
-    #(EntryNs);
 
     test_side_at(1'b0, -Expected, error_p, status);
     show_side("p", error_p);
     if (status != Ok)
       return;
 
+    wait_for_entry(left);
     test_side_at(1'b1, Expected, error_n_mid, status);
     show_side("n", error_n_mid);
     if (status != Ok)
@@ -165,12 +191,8 @@ module mudth_tester #(
     if (Report)
       $display("fgmt_first_code = %0d", first);
 
-    // write the code while x_n is held by its follower, so the switching trim units inject no charge
-    // into the node that is measured next
-    test_side = 1'b0;
     trim = first;
-    #(SwitchNs);
-
+    wait_for_entry(left);
     test_side_at(1'b1, Expected, error_n_code, status);
     show_side("trim", error_n_code);
     if (status != Ok)

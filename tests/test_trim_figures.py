@@ -11,7 +11,8 @@ import trim_figures  # noqa: E402
 from test_ratio_from_caps import as_lines, nominal  # noqa: E402
 
 
-def run_folder(tmp_path, scale_cs_p=1.0, code=16, ripple=25e-6, floor=1e-6):
+def run_folder(tmp_path, scale_cs_p=1.0, code=16, ripple=25e-6, floor=1e-6, error_p=0.0, error_n=0.0):
+    (tmp_path / "run.log").write_text(f"fgmt_e_p_pct = {error_p}\nfgmt_e_trim_pct = 9\nfgmt_e_n_pct = {error_n}\n")
     (tmp_path / "cap_values.txt").write_text("\n".join(as_lines(nominal(scale_cs_p=scale_cs_p))) + "\n")
     (tmp_path / "trim_code.txt").write_text(f"{code}\n")
     rows = []
@@ -66,3 +67,25 @@ def test_prints_figures(tmp_path, capsys):
     assert trim_figures.main([run_folder(tmp_path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert {"residual_pct", "mid_code_pct", "rejection_db", "floor_uv"} <= set(names)
+
+
+def test_fgmt_error_against_the_capacitor_values(tmp_path):
+    # dR at mid code is 0.3 %; an FGMT reading 0.25 % errs by -0.05 %, and the sides' order matters
+    result = trim_figures.figures(run_folder(tmp_path, scale_cs_p=1.003, error_p=0.1, error_n=-0.15))
+    assert result["fgmt_error_pct"] == pytest.approx(-0.05, abs=0.002)
+    result = trim_figures.figures(run_folder(tmp_path, scale_cs_p=1.003, error_p=-0.15, error_n=0.1))
+    assert result["fgmt_error_pct"] == pytest.approx(-0.55, abs=0.002)
+
+
+def test_fgmt_error_needs_both_sides_once(tmp_path):
+    folder = run_folder(tmp_path)
+    (tmp_path / "run.log").write_text("fgmt_e_p_pct = 0.1\n")
+    assert trim_figures.main([folder]) == 1
+    (tmp_path / "run.log").write_text("fgmt_e_p_pct = 0.1\nfgmt_e_n_pct = 0.1\nfgmt_e_n_pct = 0.2\n")
+    assert trim_figures.main([folder]) == 1
+    (tmp_path / "run.log").write_text("fgmt_e_p_pct = nan\nfgmt_e_n_pct = 0.1\n")
+    assert trim_figures.main([folder]) == 1
+    (tmp_path / "run.log").write_text("fgmt_e_p_pct = 0.1x\nfgmt_e_n_pct = 0.1\n")
+    assert trim_figures.main([folder]) == 1
+    os.remove(os.path.join(folder, "run.log"))
+    assert trim_figures.main([folder]) == 1

@@ -73,14 +73,14 @@ while step < 8
     let e_ph2b = 1 - e_ph2
     let e_s3_p = (1 - track) * (1 - en) + en * (1 - under_p * (1 - sel))
     let e_s3_n = (1 - track) * (1 - en) + en * (1 - under_n * (1 - sel))
-    let e_sf_p = 1 - under_p
-    let e_sf_n = 1 - under_n
+    let e_sf_p = ((1 - track) * (1 - en) + en) * (1 - under_p)
+    let e_sf_n = ((1 - track) * (1 - en) + en) * (1 - under_n)
     let e_t1_p = under_p * (1 - sel)
     let e_t1_n = under_n * (1 - sel)
     let e_t2_p = under_p * sel
     let e_t2_n = under_n * sel
-    let e_t3_p = e_t1_p
-    let e_t3_n = e_t1_n
+    let e_t3_p = e_phi1 + e_t1_p
+    let e_t3_n = e_phi1 + e_t1_n
     let e_tfol_p = under_n
     let e_tfol_n = under_p
     let e_trimb4 = 1 - floor(code / 16) + 2 * floor(code / 32)
