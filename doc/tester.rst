@@ -28,15 +28,21 @@ for the checks on each leg. With S1' and S2' formed this way, the side's ratio e
 e = 2(S1' - S2')/(S1' + S2').
 
 The Cs triangle ends at the bottom code, where ``test_sel`` is switched. Because bp and f move by the
-same amount in opposite directions, x does not jump. A side is switched only after ``vtest`` has returned
-to rest and the meter has settled, because the node that starts floating keeps the level of its
-follower at that instant.
+same amount in opposite directions, x does not jump.
+
+Every side is measured from track. The tester leaves test mode after each side, with ``vtest`` back
+at the inputs' level (0.8 V), and stays in normal mode for at least ``ExitNs`` (400 ns, two clock
+periods). It raises ``test_en`` again only at ``StartNs`` plus a whole number of clock periods, where
+the bench's clk is high. S2 then opens first, so x starts every measurement at vcmx and f at vcmo.
+Switching sides inside test mode is avoided, because f would move from its own output to vcmo while x
+is released, and Cf would carry about half of that step into x. At ss_cold the follower's gain depends
+on x, so measurements taken at different levels of x disagree.
 
 The tester measures side p and then side n at code 16, and writes c = 16 + round((e_p - e_n)/LSB) with
-the nominal LSB of 0.0935 % of Cf. The code is written while ``test_side`` is 0, so that x_n is held
-by its follower when the trim units switch. Side n is then measured again at c. The step measured
-between the two readings of side n predicts the residual at c - 1 and c + 1, and the code moves by
-one where that residual is smaller. Test mode is then released with the code kept.
+the nominal LSB of 0.0935 % of Cf. The code is written in normal mode, between two measurements, where
+S2 resets x every track phase. Side n is then measured again at c. The step measured between the two
+readings of side n predicts the residual at c - 1 and c + 1, and the code moves by one where that
+residual is smaller.
 
 Every phase starts 15 ns past a multiple of 20 ns. On the bench the clock edges fall at 95 ns + k·100 ns
 and the clock keeps running in test mode, so each reading is taken 2 ns before an edge and every DAC step
@@ -55,9 +61,8 @@ history and agree within 0.01 % at tt. Each time side n starts floating it also 
 The times below are those of the default parameters, from the start of the run. Test mode is entered
 only after 1.4 µs of normal operation, because the CMFB keeps its last control charge through test mode
 and must have settled from the power-up operating point first (at ss_hot an entry at 200 ns left the
-output common mode near 1.07 V and one output at the rail). A settling time of
-160 ns comes before every fit window except the Cf triangle, which waits 280 ns after ``test_sel``
-switches.
+output common mode near 1.07 V and one output at the rail). A settling time of 160 ns comes before
+every fit window except the Cf triangle, which waits 280 ns after ``test_sel`` switches.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +74,7 @@ switches.
      - normal operation
      - ``test_en`` = 0, code 16, ``vtest`` at 0.8 V
    * - 1400
-     - test mode entered
+     - test mode entered in track
      - ``test_en`` = 1, ``test_side`` = 0, ``test_sel`` = 0
    * - 1715 to 1835
      - side p drift before
@@ -83,20 +88,23 @@ switches.
    * - 3875 to 3995
      - side p drift after
      - ``vtest`` still, ``test_sel`` = 0
-   * - 3995 to 6435
+   * - 3995 to 4400
+     - normal operation
+     - ``test_en`` = 0, ``vtest`` at 0.8 V
+   * - 4400 to 6995
      - side n at code 16, same phases
-     - ``test_side`` = 1
-   * - 6435
-     - first code written
-     - ``test_side`` = 0
-   * - 6595 to 9035
+     - ``test_en`` = 1, ``test_side`` = 1
+   * - 6995 to 7400
+     - normal operation, first code written at 6995
+     - ``test_en`` = 0
+   * - 7400 to 9995
      - side n again at the first code
-     - ``test_side`` = 1
-   * - 9035
+     - ``test_en`` = 1, ``test_side`` = 1
+   * - 9995
      - final code written, test mode released
      - ``test_en`` = 0, ``done`` = 1
 
-Every time is a module parameter (``StartNs``, ``EntryNs``, ``SwitchNs``, ``SelectNs``, ``StepNs``,
+Every time is a module parameter (``StartNs``, ``ClockNs``, ``ExitNs``, ``EntryNs``, ``SwitchNs``, ``SelectNs``, ``StepNs``,
 ``LeadNs``, ``DriftSteps``, ``RampSteps``, ``SkipSteps``, ``StepCodes``) and can be set at compile time,
 for example ``iverilog -Pmudth_tester.SwitchNs=200.0``. ``RampSteps`` is the length of one leg.
 ``Gain`` (0.94) is the expected output slope over the ramp slope, 2·Cs/(Cs + Cf + Cp). With
