@@ -3,7 +3,7 @@
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(tester_done) v(tester_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(xdut.xcore.x_p) v(xdut.xcore.x_n)
++ v(xdut.x_p) v(xdut.x_n)
 tran 0.5n 16.5u
 let vd_out = v(voutp) - v(voutn)
 
@@ -19,9 +19,9 @@ if fault > 0.5
 end
 
 * summing node of the side under test where each measurement starts, 160 ns after entry
-meas tran fgmt_x_p_start find v(xdut.xcore.x_p) at=1715n
-meas tran fgmt_x_n_mid_start find v(xdut.xcore.x_n) at=4715n
-meas tran fgmt_x_n_code_start find v(xdut.xcore.x_n) at=7715n
+meas tran fgmt_x_p_start find v(xdut.x_p) at=1715n
+meas tran fgmt_x_n_mid_start find v(xdut.x_n) at=4715n
+meas tran fgmt_x_n_code_start find v(xdut.x_n) at=7715n
 
 * code from the trim pins
 let code = 0

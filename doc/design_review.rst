@@ -109,3 +109,55 @@ by a bench whose row is not met yet.
      - No drive outside th_bootsw is boosted, and a whole-circuit run at 1.98 V in normal and
        test mode checks every device.
      - row ``device_voltage`` (bench ``stress``) at ff_hot, not met yet
+
+Corner review
+-------------
+
+The first transistor cut, run at the corners on the schematic, showed two faults in the plan
+(DR-10 and DR-11), and the plan was changed. The changed plan was read once more against the
+specification, which raised DR-12 and DR-13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - At ss_hot a part trimmed to 0.028 % rejected only 45.3 dB. In track the open-loop
+       amplifier drove its offset current into S4, and Cf, reset through S4, sampled S4's
+       drop, which moves with vdd (130 µV at 1 MHz at the end of track).
+     - serious
+     - Cf is reset through T3 to vcmo with Sf open in track, and Sf closes with S3 at the
+       start of hold, so S4 only parks the output. S2 stays under 500 Ω. The trim bench
+       drives the trim pins from the macro's vdd.
+     - ``trim.rejection_db`` at four corners over five seeds; ``clkgen_modes`` for the new
+       Sf and T3 phases; row ``switches_ron_s2`` (``make blocks``) at ss_hot and ss_cold
+   * - DR-11
+     - At ss_cold the tester refused every seed. Each side switch in test mode stepped x by
+       0.49 of the move of f, the three measurements sat at x from 0.55 to 0.77 V, and the
+       follower's slope changed with x as th_ota's tail source ran out of headroom.
+     - serious
+     - The tester leaves test mode between sides and enters it again from track, with vtest
+       at the inputs' level and S2 opening first. The tail source keeps the follower's slope
+       within 1 % over each leg.
+     - ``trim`` at every corner, which prints x at the start of each measurement; row
+       ``fgmt_error`` (``trim.fgmt_error_pct``) over the seeds; ``tester/`` testbench for the
+       sequence; block row ``ota_follower_slope``
+   * - DR-12
+     - x moves with the input common mode by k·v in hold, and the amplifier's common-mode to
+       differential gain g_cd turns that into g_cd·v at the output. With 5 % gds mismatch in
+       a short input pair g_cd reaches 2.5e-3 and rejection falls to about 49 dB.
+     - serious
+     - th_ota holds g_cd under 1e-4 at every corner and seed.
+     - block row ``ota_cm_to_dm`` (bench ``ota_cmdm``, 11 mV common-mode step of x at the
+       hold operating point, five seeds); ``trim`` with ripple on the input common mode
+   * - DR-13
+     - In test mode the tested output loses its feedback branch, so the common-mode loop gain
+       rises by 1.4 to 2 and a loop designed for 60° in hold may fall to about 50°.
+     - moderate
+     - stab breaks both loops in test mode too, with each side under test.
+     - ``stab`` at every corner, in hold and in test mode with each side

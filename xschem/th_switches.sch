@@ -22,7 +22,7 @@ C {ipin.sym} -600 50 0 0 {name=p15 lab=t3}
 C {ipin.sym} -600 80 0 0 {name=p16 lab=tfol}
 C {iopin.sym} -600 110 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -600 140 0 0 {name=p18 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS2 W=4 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS2 W=10 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vcmx}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {two fingers share one small drain on x} 40 40 0 0 0.2 0.2 {}
+T {two fingers share one drain on x; under 500 ohm at ss_hot because the input common mode reaches x through it} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=MTfol W=2 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
