@@ -4,36 +4,41 @@ BUILD := build
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+DRAWN := th_caparray
+EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
 
-.PHONY: all netlist schematics tester probe stress run test test-python test-tester check signoff blocks clean
+.PHONY: all netlist schematics layout tester probe stress run test test-python test-tester check signoff blocks clean
 
-all: netlist tester probe stress
+all: netlist layout tester probe stress
 
 stress: $(BUILD)/stress_devices.txt $(BUILD)/stress_save.inc
 
-$(BUILD)/stress_devices.txt $(BUILD)/stress_save.inc &: scripts/device_stress.py spice/mudth.spice benches/stress.sp $(NETLISTS)
-	python3 scripts/device_stress.py list --top spice/mudth.spice --cells $(BUILD)/xschem --bench benches/stress.sp \
+$(BUILD)/stress_devices.txt $(BUILD)/stress_save.inc &: scripts/device_stress.py spice/mudth.spice benches/stress.sp \
+  $(NETLISTS) $(EXTRACTED)
+	python3 scripts/device_stress.py list --top spice/mudth.spice --cells $(BUILD)/xschem \
+	  $(EXTRACTED:%=--extracted %) --bench benches/stress.sp \
 	  --out $(BUILD)/stress_devices.txt --save $(BUILD)/stress_save.inc
 
 probe: $(BUILD)/caparray_probe.inc $(BUILD)/caparray_probe_core.inc $(BUILD)/caparray_scale_cs_p.inc
 
-$(BUILD)/caparray_scale_cs_p.inc: scripts/caparray_probe.py scripts/caparray_sizes.py
-	@mkdir -p $(BUILD)
-	python3 scripts/caparray_probe.py --path xdut.xcore.xcap --scale-cs-p $@
+# the benches simulate the extracted array, so the probes name its devices
+CAPARRAY_NETLIST := $(BUILD)/extracted/th_caparray.spice
+PROBE_NEEDS := scripts/caparray_probe.py scripts/caparray_sizes.py $(CAPARRAY_NETLIST)
 
-$(BUILD)/caparray_probe.inc: scripts/caparray_probe.py scripts/caparray_sizes.py
-	@mkdir -p $(BUILD)
-	python3 scripts/caparray_probe.py --path xdut.xcore.xcap $@
+$(BUILD)/caparray_scale_cs_p.inc: $(PROBE_NEEDS)
+	python3 scripts/caparray_probe.py --netlist $(CAPARRAY_NETLIST) --path xdut.xcore.xcap --scale-cs-p $@
+
+$(BUILD)/caparray_probe.inc: $(PROBE_NEEDS)
+	python3 scripts/caparray_probe.py --netlist $(CAPARRAY_NETLIST) --path xdut.xcore.xcap $@
 
 # benches that reach the summing nodes instantiate mudth_core directly
-$(BUILD)/caparray_probe_core.inc: scripts/caparray_probe.py scripts/caparray_sizes.py
-	@mkdir -p $(BUILD)
-	python3 scripts/caparray_probe.py --path xdut.xcap $@
+$(BUILD)/caparray_probe_core.inc: $(PROBE_NEEDS)
+	python3 scripts/caparray_probe.py --netlist $(CAPARRAY_NETLIST) --path xdut.xcap $@
 
 tester: $(TESTER_VVP)
 
@@ -50,6 +55,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(BUILD))/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(EXTRACTED)
+
+# the netlist that signoff simulates for a drawn cell, for the probes and the stress list
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+$(BUILD)/layout/th_caparray.gds: layout/th_caparray.tcl scripts/caparray_sizes.py
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/th_caparray.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/th_caparray.log"; exit 1; }
 
 # the capacitor array is the only schematic typed out by a script
 schematics:

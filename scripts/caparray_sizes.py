@@ -2,7 +2,8 @@
 """Unit sizes of th_caparray and the trim step they give at each capacitance corner.
 
 With --schematic PATH the script also types out xschem/th_caparray.sch from the
-same sizes, so the schematic and the printed figures never disagree.
+same sizes, and --tcl prints them as Tcl pairs for layout/th_caparray.tcl, so the
+schematic, the layout and the printed figures never disagree.
 """
 
 import argparse
@@ -115,8 +116,6 @@ PMOS_SELECT = {"W": 6, "L": 0.35}
 NMOS_PARK = {"W": 0.42, "L": 0.35}
 PMOS_PARK = {"W": 0.42, "L": 0.35}
 
-WIRE_LOADS = {"x": "5f", "bp": "10f", "f": "5f", "trim": "1f"}
-
 PORTS = (
     [("iopin", f"{net}_{side}") for side in "pn" for net in ("bp", "x", "f")]
     + [("ipin", f"trim{bit}") for bit in reversed(range(BITS))]
@@ -155,12 +154,6 @@ class Sheet:
             f"{{name={name} model=cap_mim_m3_1 W={width:.2f} L={UNIT_LENGTH} MF=1 spiceprefix=X}}")
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
-        self.text(x + 10, y + 35, reason)
-
-    def wire_load(self, x, y, name, net, value, reason):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
         self.text(x + 10, y + 35, reason)
 
     def mos(self, x, y, kind, name, size, drain, gate, source, body, reason):
@@ -221,20 +214,30 @@ def schematic():
                       "1.07 um, over capm minimum")
             trim_switches(sheet, 400, y, side, bit, "wide", selected, deselected)
             trim_switches(sheet, 1100, y, side, bit, "narrow", deselected, selected)
-            sheet.wire_load(1800, y, f"Cw_wide{bit}_{side}", f"wide{bit}_{side}", WIRE_LOADS["trim"],
-                            "unit to switch wire")
-            sheet.wire_load(1900, y, f"Cw_narrow{bit}_{side}", f"narrow{bit}_{side}", WIRE_LOADS["trim"],
-                            "unit to switch wire")
-        for column, net in enumerate(("x", "bp", "f")):
-            sheet.wire_load(2300 + 140 * column, base, f"Cw_{net}_{side}", f"{net}_{side}", WIRE_LOADS[net],
-                            "estimated route, mirrored")
     return "\n".join(sheet.lines) + "\n"
+
+
+def tcl_sizes():
+    """Sizes for the layout script, trim units in tile order (bit 0 wide, bit 0 narrow, ...)."""
+    cs_trim = []
+    for bit in range(BITS):
+        cs_trim += [wide_width(bit), NARROW_WIDTH]
+    cf_trim = CF_WIDTHS[MAIN_UNITS:]
+    pairs = [("UNIT_WIDTH", f"{UNIT_WIDTH}"), ("UNIT_LENGTH", f"{UNIT_LENGTH}"),
+             ("SIDE_P_CODE", f"{SIDE_P_CODE}"),
+             ("CS_TRIM_WIDTHS", "{" + " ".join(f"{width:.2f}" for width in cs_trim) + "}"),
+             ("CF_TRIM_WIDTHS", "{" + " ".join(f"{width:.2f}" for width in cf_trim) + "}")]
+    return " ".join(f"{name} {value}" for name, value in pairs)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--schematic", metavar="PATH", help="write the xschem schematic")
+    parser.add_argument("--tcl", action="store_true", help="print the sizes for the layout script only")
     args = parser.parse_args()
+    if args.tcl:
+        print(tcl_sizes())
+        return 0
     failures = report()
     if args.schematic:
         with open(args.schematic, "w") as handle:

@@ -169,10 +169,18 @@ def walk(subcircuits, global_nodes, name, prefix, connections, devices, parents=
             raise StressError(f"{where}: {element} instantiates {model}, which no netlist defines")
 
 
-def list_devices(top, cells, bench, instance):
+def list_devices(top, cells, bench, instance, extracted=()):
     cell_paths = sorted(Path(cells).glob("*.spice"))
     if not cell_paths:
         raise StressError(f"no cell netlists in {cells}")
+
+    # an extracted cell stands in for its schematic
+    extracted = [Path(path) for path in extracted]
+    for path in extracted:
+        if not path.is_file():
+            raise StressError(f"no extracted netlist {path}")
+    replaced = {path.name for path in extracted}
+    cell_paths = [path for path in cell_paths if path.name not in replaced] + extracted
     subcircuits, global_nodes = read_subcircuits(cell_paths + [Path(top)])
     nets, name = bench_instance(bench, instance.lower())
     if name not in subcircuits:
@@ -344,6 +352,8 @@ def main(argv=None):
     listing = steps.add_parser("list", help="write the device list and the .save card")
     listing.add_argument("--top", required=True, help="netlist over the leaf cells")
     listing.add_argument("--cells", required=True, help="folder of leaf cell netlists (*.spice)")
+    listing.add_argument("--extracted", action="append", default=[],
+                         help="extracted netlist CELL.spice that replaces the schematic's, repeatable")
     listing.add_argument("--bench", required=True, help="testbench that instantiates the top")
     listing.add_argument("--instance", default="xdut")
     listing.add_argument("--out", required=True, help="device list")
@@ -355,7 +365,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.step == "list":
-            devices = list_devices(args.top, args.cells, args.bench, args.instance)
+            devices = list_devices(args.top, args.cells, args.bench, args.instance, args.extracted)
             write_list(devices, args.out)
             write_save(devices, args.save)
             print(f"{len(devices)} devices on {len(saved_nodes(devices))} nodes")

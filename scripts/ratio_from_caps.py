@@ -4,7 +4,9 @@
 Each input line holds an instance and its capacitance in farad, as `name value` or
 as ngspice prints it (`@c.xdut.xcs_n1.c1[capacitance] = 1.2495e-13`). The instance
 names are those of xschem/th_caparray.sch: Cf_s1..20 (x to f), Cs_s1..15 (x to bp)
-and the trim pairs Cwide_sK and Cnarrow_sK, with s the side and K the bit.
+and the trim pairs Cwide_sK and Cnarrow_sK, with s the side and K the bit. An extracted
+array adds its wiring from x as coupling_bp_s (part of Cs), coupling_f_s (part of Cf) and
+coupling_rest_s (part of Cp).
 """
 
 import argparse
@@ -17,6 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from caparray_sizes import BITS, CF_UNITS, MAIN_UNITS, SIDE_P_CODE  # noqa: E402
 
 INSTANCE = re.compile(r"^x?(cs|cf|cwide|cnarrow)_([pn])(\d+)$")
+COUPLING = re.compile(r"^coupling_(bp|f|rest)_([pn])$")
 COUNTS = {"cf": CF_UNITS, "cs": MAIN_UNITS, "cwide": BITS, "cnarrow": BITS}
 FIRST_INDEX = {"cf": 1, "cs": 1, "cwide": 0, "cnarrow": 0}
 
@@ -28,6 +31,9 @@ class CapError(Exception):
 def instance_key(name):
     """(kind, side, index) from a bare name or an ngspice device path."""
     path = name.lower().lstrip("@")
+    coupling = COUPLING.match(path)
+    if coupling:
+        return "coupling_" + coupling.group(1), coupling.group(2), 0
     path = re.sub(r"\[(capacitance|c)\]$", "", path)
     for part in reversed(path.split(".")):
         match = INSTANCE.match(part)
@@ -50,7 +56,8 @@ def read_values(lines):
             value = float(fields[1])
         except ValueError:
             raise CapError(f"line {number}: '{fields[1]}' is not a number")
-        if not math.isfinite(value) or value <= 0:
+        wiring = key[0].startswith("coupling_")
+        if not math.isfinite(value) or value < 0 or (value == 0 and not wiring):
             raise CapError(f"line {number}: capacitance {value} is not a positive number")
         if key in values:
             raise CapError(f"line {number}: {fields[0]} is given twice")
@@ -68,6 +75,9 @@ def check_complete(values):
                 missing = sorted(expected - present)
                 extra = sorted(present - expected)
                 raise CapError(f"{kind}_{side}: missing {missing}, unexpected {extra}")
+    wiring = {(kind, side) for (kind, side, _) in values if kind.startswith("coupling_")}
+    if wiring and len(wiring) != 6:
+        raise CapError(f"wiring is given for {sorted(wiring)} only, not for both sides' bp, f and rest")
 
 
 def side_caps(values, side, code):
@@ -77,7 +87,14 @@ def side_caps(values, side, code):
         kind = "cwide" if (code >> bit) & 1 else "cnarrow"
         cs += values[(kind, side, bit)]
     cf = sum(values[("cf", side, index)] for index in range(1, CF_UNITS + 1))
+    cs += values.get(("coupling_bp", side, 0), 0.0)
+    cf += values.get(("coupling_f", side, 0), 0.0)
     return cs, cf
+
+
+def fixed_difference(values):
+    """Cp_p - Cp_n from the wiring that is neither Cs nor Cf, in farad."""
+    return values.get(("coupling_rest", "p", 0), 0.0) - values.get(("coupling_rest", "n", 0), 0.0)
 
 
 def side_ratio(values, side, code):

@@ -134,3 +134,40 @@ def test_command_line_fails_on_empty_file(tmp_path):
 def test_command_line_fails_on_garbled_file(tmp_path):
     result = run_script(tmp_path, as_lines(nominal())[:-3] + ["Cnarrow_n4 1.9e-14fF"])
     assert result.returncode != 0
+
+
+def wiring(bp_p=0.0, f_p=0.0, rest_p=0.0, bp_n=0.0, f_n=0.0, rest_n=0.0):
+    return [("coupling_bp_p", bp_p), ("coupling_f_p", f_p), ("coupling_rest_p", rest_p),
+            ("coupling_bp_n", bp_n), ("coupling_f_n", f_n), ("coupling_rest_n", rest_n)]
+
+
+def test_wiring_to_bp_adds_to_cs():
+    cf = sizes.cf("typical")
+    assert mismatch(nominal() + wiring(bp_p=0.002 * cf)) == pytest.approx(0.20, abs=2e-4)
+    assert mismatch(nominal() + wiring(bp_n=0.002 * cf)) == pytest.approx(-0.20, abs=2e-4)
+
+
+def test_wiring_to_f_adds_to_cf():
+    cf = sizes.cf("typical")
+    assert mismatch(nominal() + wiring(f_p=0.002 * cf)) == pytest.approx(-0.20, abs=2e-3)
+    assert mismatch(nominal() + wiring(f_n=0.002 * cf)) == pytest.approx(0.20, abs=2e-3)
+
+
+def test_other_wiring_leaves_the_ratio_and_sets_the_fixed_difference():
+    rows = nominal() + wiring(rest_p=3e-15, rest_n=1e-15)
+    assert mismatch(rows) == pytest.approx(0.0, abs=1e-9)
+    values = ratio_from_caps.read_values(as_lines(rows))
+    assert ratio_from_caps.fixed_difference(values) == pytest.approx(2e-15, rel=1e-9)
+    values = ratio_from_caps.read_values(as_lines(nominal() + wiring(rest_p=1e-15, rest_n=3e-15)))
+    assert ratio_from_caps.fixed_difference(values) == pytest.approx(-2e-15, rel=1e-9)
+
+
+def test_wiring_of_one_side_only_fails():
+    rows = nominal() + wiring()[:3]
+    with pytest.raises(ratio_from_caps.CapError):
+        mismatch(rows)
+
+
+def test_negative_wiring_fails():
+    with pytest.raises(ratio_from_caps.CapError):
+        mismatch(nominal() + wiring(bp_p=-1e-15))
