@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -9,10 +11,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
+LAYOUTS := $(BUILD)/layout/th_bootsw.gds
 
-.PHONY: all netlist schematics tester probe stress run test test-python test-tester check signoff blocks clean
+.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks clean
 
-all: netlist tester probe stress
+all: netlist tester probe stress layout
 
 stress: $(BUILD)/stress_devices.txt $(BUILD)/stress_save.inc
 
@@ -50,6 +53,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(BUILD))/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# magic writes into its working folder, and after an error it waits at its prompt unless stdin is closed
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/$*.log"; exit 1; }
+
+# the picture in the documents, outside the CI run
+layout-png: doc/th_bootsw_layout.png
+
+doc/th_bootsw_layout.png: $(BUILD)/layout/th_bootsw.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # the capacitor array is the only schematic typed out by a script
 schematics:

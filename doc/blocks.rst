@@ -9,7 +9,9 @@ The figures below come from ``signoff sim`` of these decks on the schematic, in 
 configurations with the same cells and corners as ``blocks.toml``, while each block was designed.
 The th_ota and th_clkgen figures were taken after their last change. The th_bootsw, th_switches and
 th_caparray figures predate the last change of th_clkgen and of the Sf inverter in th_switches,
-which do not enter them. ``make blocks`` has not been run on the final state.
+which do not enter them. The th_bootsw figures also include its estimated wire loads, which were
+removed when the cell was drawn (``doc/layout.rst``). ``make blocks`` has not been run on the final
+state.
 
 Sampling switch and switches
 ----------------------------

@@ -197,15 +197,3 @@ C {lab_pin.sym} 900 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 600 0 0 {name=l75 sig_type=std_logic lab=phi}
 C {lab_pin.sym} 900 600 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {drives Mreset} 920 640 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=Cwgate m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 770 0 0 {name=l77 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 0 830 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {estimated wire} 40 840 0 0 0.2 0.2 {}
-C {capa.sym} 220 800 0 0 {name=Cwtop m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 220 770 0 0 {name=l79 sig_type=std_logic lab=top}
-C {lab_pin.sym} 220 830 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {estimated wire} 260 840 0 0 0.2 0.2 {}
-C {capa.sym} 440 800 0 0 {name=Cwbottom m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 440 770 0 0 {name=l81 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 440 830 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {estimated wire} 480 840 0 0 0.2 0.2 {}

@@ -20,8 +20,9 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 ## Results
 
 Figures on the schematic (every leaf cell as transistors, with estimated wire loads), worst over the
-corners of each row. No layout is drawn yet, so no figure comes from an extracted netlist, and the
-model is not built yet.
+corners of each row, and the model is not built yet. Only th_bootsw is drawn so far. Its estimated
+wire loads were removed from the schematic when it was drawn, after the run below, and its own
+sign-off on the extracted netlist is described in `doc/layout.rst`.
 
 Run: `signoff run signoff/mudth.toml` on the schematic, 22 minutes on 8 cores (156 core-minutes),
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
@@ -70,19 +71,21 @@ make check
 `make check` needs the project's sign-off command, `signoff`, which is installed on the machine.
 Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which `.ci/run` prints. `make blocks` runs the block benches of
-`benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make schematics`
-types out the regular capacitor array again from `scripts/caparray_sizes.py`. Every other
-schematic is edited in xschem.
+`benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make layout` builds
+the drawn cells into `build/layout/`, and `make layout-png` redraws their picture in `doc/`.
+`make schematics` types out the regular capacitor array again from `scripts/caparray_sizes.py`.
+Every other schematic is edited in xschem.
 
-The tools are ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130
-PDK at `$PDK_ROOT`. `.ci/run` installs pytest and NumPy where they are missing and fails when a tool
-is absent.
+The tools are ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest, and the
+SKY130 PDK at `$PDK_ROOT`. The picture of a layout needs KLayout's Python module. `.ci/run`
+installs pytest and NumPy where they are missing and fails when a tool is absent.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells, one block a file |
+| `layout/` | Magic scripts of the drawn cells |
 | `spice/mudth.spice` | hand-written top level over the leaf cells |
 | `benches/` | sign-off benches (plain ngspice decks) and their includes |
 | `benches/blocks/` | block benches with the plan's block budgets (`blocks.toml`) |
@@ -90,4 +93,4 @@ is absent.
 | `scripts/` | measurements (FFT, ripple DFT, ratio, noise, device stress) and generators |
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, tester, design review and design failures |
+| `doc/` | datasheet, tester, layout, design review and design failures |
