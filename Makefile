@@ -1,18 +1,21 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-DRAWN := th_caparray
+DRAWN := th_bootsw th_caparray
 EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlist schematics layout tester probe stress run test test-python test-tester check signoff blocks clean
+.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks clean
 
 all: netlist layout tester probe stress
 
@@ -56,19 +59,31 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD))/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(EXTRACTED)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 # the netlist that signoff simulates for a drawn cell, for the probes and the stress list
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
+# magic writes into its working folder, and after an error it waits at its prompt unless stdin is closed
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/$*.log"; exit 1; }
+
+# the array script reads its sizes from scripts/caparray_sizes.py, so it runs from the root
 $(BUILD)/layout/th_caparray.gds: layout/th_caparray.tcl scripts/caparray_sizes.py
 	@mkdir -p $(BUILD)/layout
-	rm -f $@
-	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/th_caparray.log 2>&1
+	@rm -f $@
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/th_caparray.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/th_caparray.log"; exit 1; }
+
+# the pictures in the documents, outside the CI run
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # the capacitor array is the only schematic typed out by a script
 schematics:
