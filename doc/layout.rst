@@ -1,14 +1,19 @@
 Layout
 ======
 
-th_bootsw is the only leaf cell drawn so far. Its layout is built by ``layout/th_bootsw.tcl``, a Magic
-script that places the devices from the PDK's own Magic generators and wires them by hand.
-``make layout`` runs it in ``build/layout/`` and writes ``build/layout/th_bootsw.gds``. The cell is
-signed off alone by ``signoff run signoff/th_bootsw.toml``, which runs both DRC decks, LVS against
-``build/xschem/th_bootsw.spice``, the extraction and the on-resistance bench on the extracted netlist.
-``make layout-png`` draws the picture below from the GDS with ``scripts/layout_png.py``.
+th_bootsw and th_caparray are drawn. Each layout is built by a Magic script in ``layout/`` that
+places the devices from the PDK's own Magic generators (the MIM units of th_caparray are painted
+directly) and wires them by hand. ``make layout`` runs both scripts, writes the GDS files to
+``build/layout/`` and extracts each cell with ``signoff extract`` into ``build/extracted/``, the
+netlist that every bench of the whole circuit simulates in place of the schematic
+(``signoff/mudth.toml`` gives both cells their ``layout`` key). Each cell is signed off alone by
+``signoff run signoff/CELL.toml``, which runs both DRC decks, LVS against the schematic netlist in
+``build/xschem/``, the extraction and the cell's own bench on the extracted netlist.
+``make layout-png`` draws the pictures from the GDS with ``scripts/layout_png.py``.
 
 .. image:: th_bootsw_layout.png
+
+.. image:: th_caparray_layout.png
 
 th_bootsw
 ---------
@@ -126,3 +131,84 @@ plates of a lone 22 um MIM capacitor in addition to the device itself, so the ex
 the plate area twice. Without that capacitor the extracted on-resistance at ss_hot is 41.6 Ω. The
 bottom plate's 11.3 fF to the substrate also belongs to the MIM capacitor, whose metal 3 lies over
 the substrate.
+
+th_caparray
+-----------
+
+The array holds both sides' Cs, Cf and trim units in one block of cap_mim_m3_1 units with a dummy
+ring. Side p is drawn in the left half and side n is its mirror image about the vertical centre line,
+so x_p and x_n see the same wiring. Each half is five columns by six rows of main units (7.87 um by
+7.64 um), 15 Cs and 15 Cf, in the pattern below (row 0 at the bottom, column 0 at the outer edge).
+Within a side the column centroids of Cs and Cf coincide and their row centroids differ by one
+fifteenth of a row (0.78 um), which is the closest an odd count allows on six rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns 0 to 4
+   * - 5
+     - f s f s f
+   * - 4
+     - s f s f s
+   * - 3
+     - s f s f s
+   * - 2
+     - f s f s f
+   * - 1
+     - f s f s f
+   * - 0
+     - s f s f s
+
+The trim units stand in a row below row 0, each switched unit above its own switch tile and the five
+fixed Cf trim units (the widths of code 16) beyond them. The trim row is not part of the centroid
+pattern, so a gradient along y moves Cs against Cf by the trim units' share, about 3 % of the gradient
+across one row pitch. The FGMT measures and trims this with the rest of the ratio.
+
+The bottom plates are metal 3. Between the rows, each channel carries an f track below and a bp track
+above, and every Cs unit reaches the bp track under it while every Cf unit reaches the f track above
+it. The bp tracks join on a spine at the outer edge and the f tracks on a spine at the centre line.
+The top plates are metal 4, joined by a strap over each column, a strap over the trim row and a bus
+along the top, which leaves the array at the outer edge toward the switch bank. Unrelated metal 3
+keeps 1.34 um from every capm edge, Magic's rule for the MIM.
+
+The dummy ring is one metal 3 ring under every dummy unit, with each dummy's top plate tied to it
+through a via3, so every dummy has both plates on vss and LVS drops it. The bottom row of the ring is
+made of narrow dummies, so the switch lanes can pass under the ring on metal 2 between them. The bp
+and x lines cross the ring on metal 4 at the outer edge, and f crosses it at the centre on its way to
+the port at the bottom edge.
+
+The switch bank lies below the ring, ten tiles a side at a pitch of 3.8 um. A tile stacks the park
+pfet, the select pfet, the select nfet and the park nfet, each in its own guard ring. The body rails
+run on metal 1 through the rings, vdd joined at the outer end and vss toward the centre. The gate
+lines of the five bits and their complements run on metal 3 below the tiles. On side p they are tied
+to vdd and vss for code 16 at the ends of the lines, and on side n they are the trim ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the PDK and Magic's full rules
+     - 0 violations in each
+   * - LVS, Magic and Netgen
+     - 90 MIM units, 80 transistors and 18 ports match, the dummies dropped
+   * - Cell size
+     - 128.2 um by 121.1 um, 15 522 um²
+   * - Wiring capacitance
+     - 1275 fF
+   * - ``caparray_lsb.lsb_pct``, extracted, worst of tt, ss_cold and ff_hot
+     - 0.0955 %, within 0.09 % to 0.097 %
+   * - ``caparray_lsb.fixed_diff_ff``, extracted, worst corner
+     - 0.98 fF, at most 2 fF
+
+The wiring from x to its own bp (112.7 fF a side) and to its own f (102.6 fF) is mostly the plate area
+of the MIM units counted a second time, as in th_bootsw, because Magic extracts the metal 4 over the
+metal 3 plate under each capm. It enters Cs and Cf in proportion on both sides, and the simulation
+carries it, so the trim figures add it (``scripts/caparray_probe.py --netlist`` writes it next to the
+unit values and ``scripts/ratio_from_caps.py`` adds x to bp to Cs and x to f to Cf). The rest of the
+wiring at x (79.8 fF a side, most of it to the dummy ring and the trim units) is part of Cp. The
+figures of this section come from ``signoff run signoff/th_caparray.toml`` on the extracted layout.
+
+The planted layout fault ``tests/faults/caparray_trim_via.patch`` leaves out the via2 between each
+trim unit and its switch lane, and LVS fails on it.

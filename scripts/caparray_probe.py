@@ -6,7 +6,7 @@ Cs for the trim benches with a deliberate ratio error.
 With --netlist, the instances are those of the extracted th_caparray, each found by its
 plates, its width and the gates of the switches on its bottom plate, and the wiring
 capacitance from x to bp, to f and to every other net is written as three fixed entries
-a side."""
+a side, with the wiring of each trim unit's bottom plate to x, bp and f."""
 import argparse
 import os
 import re
@@ -130,17 +130,32 @@ def extracted_names(netlist):
     if len(set(names.values())) != len(names) or set(names) != set(instance_names()):
         raise ProbeError("the extracted units do not map one to one onto the schematic's")
 
+    # wiring from x, and from each trim unit's bottom plate, which is bp when the unit is
+    # selected and x when it is parked
     wiring = {}
     for side in "pn":
-        x = f"x_{side}"
+        x, bp, f = f"x_{side}", f"bp_{side}", f"f_{side}"
+        units = {}
+        for name, device in names.items():
+            match = re.fullmatch(rf"xc(wide|narrow)_{side}(\d)", name)
+            if match:
+                mim = next(mim for mim in mims if mim[0] == device)
+                units[mim[2] if mim[1] == x else mim[1]] = match.group(1) + match.group(2)
         for kind in ("bp", "f", "rest"):
             wiring[f"coupling_{kind}_{side}"] = 0.0
+        for unit in sorted(units.values()):
+            for kind in ("x", "bp", "f"):
+                wiring[f"coupling_{kind}_{unit}_{side}"] = 0.0
         for a, b, value in caps:
-            if x not in (a, b):
-                continue
-            other = b if a == x else a
-            kind = {f"bp_{side}": "bp", f"f_{side}": "f"}.get(other, "rest")
-            wiring[f"coupling_{kind}_{side}"] += value
+            for one, other in ((a, b), (b, a)):
+                if one == x and other in units:
+                    wiring[f"coupling_x_{units[other]}_{side}"] += value
+                elif one == x and other != x:
+                    kind = {bp: "bp", f: "f"}.get(other, "rest")
+                    wiring[f"coupling_{kind}_{side}"] += value
+                elif one in units and other in (bp, f):
+                    kind = "bp" if other == bp else "f"
+                    wiring[f"coupling_{kind}_{units[one]}_{side}"] += value
     return names, wiring
 
 

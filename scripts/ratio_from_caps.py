@@ -20,6 +20,7 @@ from caparray_sizes import BITS, CF_UNITS, MAIN_UNITS, SIDE_P_CODE  # noqa: E402
 
 INSTANCE = re.compile(r"^x?(cs|cf|cwide|cnarrow)_([pn])(\d+)$")
 COUPLING = re.compile(r"^coupling_(bp|f|rest)_([pn])$")
+UNIT_COUPLING = re.compile(r"^coupling_(x|bp|f)_(wide|narrow)([0-4])_([pn])$")
 COUNTS = {"cf": CF_UNITS, "cs": MAIN_UNITS, "cwide": BITS, "cnarrow": BITS}
 FIRST_INDEX = {"cf": 1, "cs": 1, "cwide": 0, "cnarrow": 0}
 
@@ -34,6 +35,9 @@ def instance_key(name):
     coupling = COUPLING.match(path)
     if coupling:
         return "coupling_" + coupling.group(1), coupling.group(2), 0
+    unit = UNIT_COUPLING.match(path)
+    if unit:
+        return f"coupling_{unit.group(1)}_{unit.group(2)}", unit.group(4), int(unit.group(3))
     path = re.sub(r"\[(capacitance|c)\]$", "", path)
     for part in reversed(path.split(".")):
         match = INSTANCE.match(part)
@@ -75,18 +79,24 @@ def check_complete(values):
                 missing = sorted(expected - present)
                 extra = sorted(present - expected)
                 raise CapError(f"{kind}_{side}: missing {missing}, unexpected {extra}")
-    wiring = {(kind, side) for (kind, side, _) in values if kind.startswith("coupling_")}
+    wiring = {(kind, side) for (kind, side, _) in values if kind in ("coupling_bp", "coupling_f", "coupling_rest")}
     if wiring and len(wiring) != 6:
         raise CapError(f"wiring is given for {sorted(wiring)} only, not for both sides' bp, f and rest")
+    units = {key for key in values if key[0].startswith(("coupling_x_", "coupling_bp_", "coupling_f_"))}
+    if units and len(units) != 2 * 3 * 2 * BITS:
+        raise CapError(f"trim unit wiring is given for {len(units)} of {2 * 3 * 2 * BITS} entries")
 
 
 def side_caps(values, side, code):
     """(Cs, Cf) of one side, with the trim units that code puts on bp."""
     cs = sum(values[("cs", side, index)] for index in range(1, MAIN_UNITS + 1))
-    for bit in range(BITS):
-        kind = "cwide" if (code >> bit) & 1 else "cnarrow"
-        cs += values[(kind, side, bit)]
     cf = sum(values[("cf", side, index)] for index in range(1, CF_UNITS + 1))
+    for bit in range(BITS):
+        selected, parked = ("wide", "narrow") if (code >> bit) & 1 else ("narrow", "wide")
+        cs += values[("c" + selected, side, bit)]
+        cs += values.get((f"coupling_x_{selected}", side, bit), 0.0)
+        cs += values.get((f"coupling_bp_{parked}", side, bit), 0.0)
+        cf += values.get((f"coupling_f_{parked}", side, bit), 0.0)
     cs += values.get(("coupling_bp", side, 0), 0.0)
     cf += values.get(("coupling_f", side, 0), 0.0)
     return cs, cf

@@ -37,7 +37,8 @@ def array_netlist(swap_gates_n=None, drop=None):
     order = sorted(range(len(lines)), key=lambda index: (index * 37) % len(lines))
     body = [f"X{number} {lines[index]}" for number, index in enumerate(order)]
     body += ["C0 x_p bp_p 2e-15", "C1 x_p f_p 1e-15", "C2 x_p vss 4e-15", "C3 x_n bp_n 2.5e-15",
-             "C4 x_n f_n 1e-15", "C5 x_n trim0 3e-15", "C6 bp_p vss 9e-15"]
+             "C4 x_n f_n 1e-15", "C5 x_n trim0 3e-15", "C6 bp_p vss 9e-15", "C7 narrow2_n x_n 0.7e-15",
+             "C8 bp_n wide3_n 0.4e-15", "C9 f_p net_wide_1 0.3e-15"]
     return "\n".join([".subckt th_caparray bp_p x_p f_p bp_n x_n f_n vdd vss"] + body + [".ends"]) + "\n"
 
 
@@ -71,6 +72,10 @@ def test_wiring_is_split_into_bp_f_and_rest(tmp_path):
     assert wiring["coupling_rest_p"] == pytest.approx(4e-15)
     assert wiring["coupling_bp_n"] == pytest.approx(2.5e-15)
     assert wiring["coupling_rest_n"] == pytest.approx(3e-15)
+    assert wiring["coupling_x_narrow2_n"] == pytest.approx(0.7e-15)
+    assert wiring["coupling_bp_wide3_n"] == pytest.approx(0.4e-15)
+    assert wiring["coupling_f_wide1_p"] == pytest.approx(0.3e-15)
+    assert wiring["coupling_bp_wide1_p"] == 0.0
 
 
 def test_probe_names_the_extracted_devices(tmp_path):

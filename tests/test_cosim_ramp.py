@@ -28,7 +28,11 @@ def test_tester_fits_the_dac_ramp(tmp_path):
     (tmp_path / "trim_tester.inc").write_text(fragment)
     deck = open(os.path.join(ROOT, "tests", "cases", "cosim_ramp.sp")).read()
     deck = deck.replace(".include ../../benches/trim_tester.inc", ".include trim_tester.inc")
-    deck = deck.replace("vdd vdd 0 {vdd}", ".param vdd=1.8\nvdd vdd 0 {vdd}")
+    # the trim pins are driven by kit inverters on the macro's supply
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
+    if not os.path.exists(models):
+        pytest.fail(f"no kit models at {models}")
+    deck = deck.replace("vdd vdd 0 {vdd}", f".param vdd=1.8\n.lib {models} tt\nvdd vdd 0 {{vdd}}")
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     found = figures(result.stdout)

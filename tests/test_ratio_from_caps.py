@@ -171,3 +171,35 @@ def test_wiring_of_one_side_only_fails():
 def test_negative_wiring_fails():
     with pytest.raises(ratio_from_caps.CapError):
         mismatch(nominal() + wiring(bp_p=-1e-15))
+
+
+def unit_wiring(**given):
+    rows = []
+    for kind in ("x", "bp", "f"):
+        for side in "pn":
+            for bit in range(sizes.BITS):
+                for unit in ("wide", "narrow"):
+                    name = f"coupling_{kind}_{unit}{bit}_{side}"
+                    rows.append((name, given.get(name, 0.0)))
+    return rows
+
+
+def test_unit_wiring_to_x_counts_only_while_the_unit_is_selected():
+    cf = sizes.cf("typical")
+    rows = nominal() + wiring() + unit_wiring(coupling_x_wide0_n=0.002 * cf)
+    assert mismatch(rows, code=17) - mismatch(nominal(), code=17) == pytest.approx(-0.20, abs=2e-3)
+    assert mismatch(rows, code=16) - mismatch(nominal(), code=16) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unit_wiring_to_bp_and_f_counts_only_while_the_unit_is_parked():
+    cf = sizes.cf("typical")
+    rows = nominal() + wiring() + unit_wiring(coupling_bp_narrow0_n=0.002 * cf)
+    assert mismatch(rows, code=17) - mismatch(nominal(), code=17) == pytest.approx(-0.20, abs=2e-3)
+    assert mismatch(rows, code=16) - mismatch(nominal(), code=16) == pytest.approx(0.0, abs=1e-9)
+    rows = nominal() + wiring() + unit_wiring(coupling_f_narrow0_n=0.002 * cf)
+    assert mismatch(rows, code=17) - mismatch(nominal(), code=17) == pytest.approx(0.20, abs=2e-3)
+
+
+def test_part_of_the_unit_wiring_fails():
+    with pytest.raises(ratio_from_caps.CapError):
+        mismatch(nominal() + wiring() + unit_wiring()[:7])
