@@ -1,81 +1,67 @@
-* hold-state operating point for small-signal benches. The clock runs ten periods and
-* then stays low, so the transient ends in hold and the dc solution is in hold too.
-* x_p, x_n and vctrl touch only capacitors and gates in hold, so each is tied through
-* 1 GH to a source set to the level the transient reached. During the transient the tie
-* is 1e15 ohm in series with 1 nH, because 1 GH stalls the time step.
-vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 94.5n 200n 10)
-rclk clk_src clk 50
-
-vinp_src vinp_s 0 {vcmi_level}
-vinn_src vinn_s 0 {vcmi_level}
-rinp vinp_s vinp 50
-rinn vinn_s vinn 50
-
-lfix_xp x_p fix_xp 1n
-rfix_xp fix_xp src_xp 1e15
-vfix_xp src_xp 0 0
-lfix_xn x_n fix_xn 1n
-rfix_xn fix_xn src_xn 1e15
-vfix_xn src_xn 0 0
-* the control node follows the output common mode less the charge the transient left on
-* Cc, as the cmfb holds it; a fixed level would let the output common mode wander, because
-* the common-mode gain from vctrl is near 1000
-lfix_ctrl vctrl fix_ctrl 1n
-rfix_ctrl fix_ctrl src_ctrl 1e15
-vfix_ctrl src_ctrl sense_ctrl 0
-bsense_ctrl sense_ctrl 0 v=(v(voutp)+v(voutn))/2
-
-xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
-+ trim4 trim3 trim2 trim1 trim0 test_en test_side test_sel vtest
-+ ota_outp ota_outn x_p x_n vctrl mudth_core
-
+* operating point of one held state, tied to a transient's levels
+* The deck runs the transient and names its plot (bias_tran), the state (bias_state), the time
+* at which the state is read (bias_read) and the floating summing nodes (bias_tied), and sets the
+* dc levels of its clock and test pins to those of the state.
 .control
-set num_threads=1
-save v(x_p) v(x_n) v(vctrl) v(voutp) v(voutn)
-tran 0.2n 2u
-meas tran hold_xp find v(x_p) at=1985n
-meas tran hold_xn find v(x_n) at=1985n
-meas tran hold_ctrl find v(vctrl) at=1985n
-let output_cm = (v(voutp) + v(voutn))/2
-meas tran hold_cm find output_cm at=1985n
-let ctrl_offset = hold_ctrl - hold_cm
 
-* vectors stay in the transient's plot, so the levels go on as shell variables
-set level_xp = "$&hold_xp"
-set level_xn = "$&hold_xn"
-set level_ctrl = "$&hold_ctrl"
-set level_cm = "$&hold_cm"
-set offset_ctrl = "$&ctrl_offset"
-alter vfix_xp dc = $level_xp
-alter vfix_xn dc = $level_xn
-alter vfix_ctrl dc = $offset_ctrl
-alter rfix_xp = 1m
-alter rfix_xn = 1m
-alter rfix_ctrl = 1m
-alter lfix_xp = 1e9
-alter lfix_xn = 1e9
-alter lfix_ctrl = 1e9
+* levels of the transient, interpolated on vectors because meas keeps seven digits
+setplot $bias_tran
+let count = length(time)
+let after = time ge $bias_read
+let k = count - vecmax(after*(count - vector(count)))
+if k < 1 or k > count - 1
+  echo "error: the transient does not reach the $bias_state state at $bias_read"
+  quit 1
+end
+let weight = ($bias_read - time[k-1])/(time[k] - time[k-1])
+foreach node x_p x_n vctrl voutp voutn
+  let {$bias_state}_$node = v($node)[k-1] + weight*(v($node)[k] - v($node)[k-1])
+end
+
+* ties
+* The levels go to the ties as vectors. Printed levels keep six digits, and the open-loop gain
+* of the held amplifier turns the lost microvolts at x into millivolts at the outputs.
+let tie_vctrl = {$bias_state}_vctrl - ({$bias_state}_voutp + {$bias_state}_voutn)/2
+alter vfix_vctrl dc = tie_vctrl
+alter rfix_vctrl = 1m
+alter lfix_vctrl = 1e9
+let tied_voutp = 0
+let tied_voutn = 0
+foreach node x_p x_n
+  let tied_$node = 0
+  alter rfix_$node = 1e15
+  alter lfix_$node = 1n
+end
+foreach node $bias_tied
+  let tied_$node = 1
+  alter vfix_$node dc = {$bias_state}_$node
+  alter rfix_$node = 1m
+  alter lfix_$node = 1e9
+end
 op
-let op_xp = v(x_p)
-let op_xn = v(x_n)
-let op_ctrl = v(vctrl)
-let op_cm = (v(voutp) + v(voutn))/2
-echo "hold levels from the transient: x_p $level_xp x_n $level_xn vctrl $level_ctrl output cm $level_cm"
-echo "dc operating point:             x_p $&op_xp x_n $&op_xn vctrl $&op_ctrl output cm $&op_cm"
-let op_error = abs(op_xp - $level_xp)
-if abs(op_xn - $level_xn) > op_error
-  let op_error = abs(op_xn - $level_xn)
+
+* outputs and untied summing nodes against the transient
+* A tied node equals its level by construction, so only the others can show a wrong operating point.
+foreach node x_p x_n vctrl voutp voutn
+  let level = {$bias_tran}.{$bias_state}_$node
+  let found = v($node)
+  echo "$bias_state $node: transient $&level V, operating point $&found V"
 end
-if abs(op_ctrl - $level_ctrl) > op_error
-  let op_error = abs(op_ctrl - $level_ctrl)
-end
-if abs(op_cm - $level_cm) > op_error
-  let op_error = abs(op_cm - $level_cm)
+let op_error = 0
+set op_worst = voutp
+foreach node voutp voutn x_p x_n
+  let offset = abs(v($node) - {$bias_tran}.{$bias_state}_$node)
+  let tied = {$bias_tran}.tied_$node
+  if tied eq 0 and offset > op_error
+    let op_error = offset
+    set op_worst = $node
+  end
 end
 let op_error_mv = op_error*1e3
-echo "op_error_mv = $&op_error_mv"
+let op_error_{$bias_state}_mv = op_error_mv
+print op_error_{$bias_state}_mv
 if op_error > 5m
-  echo "error: the operating point is more than 5 mV from the transient's hold levels"
+  echo "error: the $bias_state operating point is $&op_error_mv mV from the transient at $op_worst, over the 5 mV limit"
   quit 1
 end
 .endc
