@@ -15,7 +15,7 @@ TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks clean
+.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks crossings clean
 
 all: netlist layout tester probe stress
 
@@ -112,9 +112,23 @@ clean:
 
 # block budgets of the plan, outside the sign-off run; figures go to build/blocks/
 BLOCK_BENCHES := bootsw_ron bootsw_hd3 bootsw_stress switches_ron switches_leak clkgen_timing \
-  clkgen_modes ota_loop ota_gain cmfb_hold caparray_lsb
+  clkgen_modes ota_loop ota_gain ota_follower ota_cmdm cmfb_hold caparray_lsb
 
 blocks: all
 	@mkdir -p $(BUILD)/blocks
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks/blocks.toml $$bench | tee $(BUILD)/blocks/$$bench.txt; done
+
+# each block's shortest bench at the crossing corners, and the trim at ff with 1.62 V, outside CI
+CROSSING_CORNERS := ss_cold,ss_cold_1v98,ff_hot_1v62,tt_res_high_cap_low,tt_res_low_cap_high
+CROSSING_BENCHES := bootsw_ron switches_ron caparray_lsb clkgen_timing clkgen_modes ota_loop ota_follower \
+  ota_cmdm cmfb_hold
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 3 \
+	    > $(BUILD)/crossings/$$bench.txt || exit 1; cat $(BUILD)/crossings/$$bench.txt; done
+	signoff sim signoff/mudth.toml trim --corner ff_hot --at vdd=1.62 --samples 2 --seed 1 -j 2 \
+	  > $(BUILD)/crossings/trim_ff_hot_1v62.txt
+	@cat $(BUILD)/crossings/trim_ff_hot_1v62.txt

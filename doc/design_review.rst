@@ -161,3 +161,9 @@ specification, which raised DR-12 and DR-13.
      - moderate
      - stab breaks both loops in test mode too, with each side under test.
      - ``stab`` at every corner, in hold and in test mode with each side
+
+The stab runs on the schematic at every corner (``signoff sim signoff/mudth.toml stab --corner C``)
+found the case of DR-13 on the other loop. In test mode the common-mode margin stays at 86.9° or more,
+while the differential margin falls from 82.7° in hold to 65.4° (tt, 125 C, side n under test at the
+top of the ramp), still above 60°. The locked rows ``dm_phase_margin`` and ``cm_phase_margin`` take the
+worst of the five states that stab visits, and the bench prints which state sets each figure.
