@@ -78,7 +78,7 @@ clean:
 
 # block budgets of the plan, outside the sign-off run; figures go to build/blocks/
 BLOCK_BENCHES := bootsw_ron bootsw_hd3 bootsw_stress switches_ron switches_leak clkgen_timing \
-  clkgen_modes ota_loop ota_gain cmfb_hold caparray_lsb
+  clkgen_modes ota_loop ota_gain ota_follower ota_cmdm cmfb_hold caparray_lsb
 
 blocks: all
 	@mkdir -p $(BUILD)/blocks

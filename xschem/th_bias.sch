@@ -34,7 +34,7 @@ C {lab_pin.sym} -20 -250 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -250 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {10 uA into the vbp diode} 110 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MP1 W=40 L=1 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MP1 W=80 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -43,8 +43,8 @@ C {lab_pin.sym} 420 -220 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 -250 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -280 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -250 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {top-source density at 10 uA} 510 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=MP6 W=36 L=1 nf=2 mult=1
+T {top-source density at 10 uA, same length as every source on vbp} 510 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=MP6 W=72 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -110,7 +110,7 @@ C {lab_pin.sym} 380 150 0 0 {name=l39 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 120 0 0 {name=l40 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 420 150 0 0 {name=l41 sig_type=std_logic lab=pmid}
 T {p cascode density at 5 uA} 510 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -50 0 0 {name=MP3 W=20 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -50 0 0 {name=MP3 W=40 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -141,7 +141,7 @@ C {lab_pin.sym} 820 380 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 350 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {weak bottom device sets the fold voltage} 910 340 0 0 0.2 0.2 {}
 T {one-finger replica of a folded side for vbref} 0 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MP4 W=28 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MP4 W=56 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -171,7 +171,7 @@ C {lab_pin.sym} -20 1050 0 0 {name=l63 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 1080 0 0 {name=l64 sig_type=std_logic lab=rep_fold}
 C {lab_pin.sym} 20 1050 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {one finger of MCP} 110 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MP5 W=26 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MP5 W=52 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -16,7 +16,7 @@ C {ipin.sym} -600 -160 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -600 -130 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=vss}
 T {tail and input pair} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MT W=1144 L=1 nf=44 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MT W=2288 L=2 nf=44 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -470 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -530 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -500 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {285 uA, low vdsat leaves 0.2 V at input cm 0.7 V} 110 -510 0 0 0.2 0.2 {}
+T {285 uA, long for output resistance, so the test-mode follower slope holds up to x = 0.65 V at ss_cold} 110 -510 0 0 0.2 0.2 {}
 T {finger widths of every device match one replica finger in th_bias} 400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MIP W=374 L=0.35 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 -330 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {short and wide for gm per amp, sets the noise floor} 110 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MSP W=616 L=1 nf=22 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MSP W=1232 L=2 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=l9 sig_type=std_logic lab=topp}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -130 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {145 uA at 0.24 uA/um, vdsat about 0.1 V} 110 -110 0 0 0.2 0.2 {}
+T {145 uA at 0.12 uA/um, vdsat about 0.1 V, same length as every source on vbp} 110 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MQP W=616 L=0.5 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,7 +152,7 @@ C {lab_pin.sym} 680 -300 0 0 {name=l63 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 720 -330 0 0 {name=l64 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 720 -300 0 0 {name=l65 sig_type=std_logic lab=tail}
 T {short and wide for gm per amp, sets the noise floor} 810 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MSN W=616 L=1 nf=22 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MSN W=1232 L=2 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -161,7 +161,7 @@ C {lab_pin.sym} 720 -70 0 0 {name=l66 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 680 -100 0 0 {name=l67 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -130 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -100 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {145 uA at 0.24 uA/um, vdsat about 0.1 V} 810 -110 0 0 0.2 0.2 {}
+T {145 uA at 0.12 uA/um, vdsat about 0.1 V, same length as every source on vbp} 810 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MQN W=616 L=0.5 nf=22 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
