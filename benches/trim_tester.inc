@@ -46,6 +46,12 @@ bdac vtest_dac 0 V = 0.8 + 12.5e-6*(-65536*V(dac16) + 32768*V(dac15) + 16384*V(d
 + + 32*V(dac5) + 16*V(dac4) + 8*V(dac3) + 4*V(dac2) + 2*V(dac1) + V(dac0))
 rdac vtest_dac vtest 100
 
+* The adc_bridge passes the meter on only at analog time points, so a reading holds the output of the
+* last time point before it. A corner 0.1 ns before every reading (13 ns past each 20 ns, where the
+* tester reads) puts a time point there, so every reading sees the output at the same place in its step.
+vreadings readings 0 pulse(0 1 12.9n 10p 10p 5n 20n)
+rreadings readings 0 1meg
+
 * meter of voutp - voutn, 20 bits of 2 uV, offset binary
 .func meter_count(v) {max(0, min(1048575, floor(v/2e-6 + 524288.5)))}
 * The bits swing 0.1 uV, under vntol, so a bit that flips between Newton iterations does not hold back

@@ -15,8 +15,11 @@ Each side is measured with test mode held. The tester first records the drift Sd
 then ramps the bottom plate of Cs (S1, ``test_sel`` = 0) and the outer plate of Cf (S2, ``test_sel`` = 1).
 Each plate is ramped as a triangle, up over 18 steps of 1750 DAC codes (0.614 V to 0.986 V, moving x by
 about 0.09 V each way) and back down over the same codes, with the top code held for two steps. The DAC
-steps every 20 ns and the meter is read 2 ns before the next step, so the fit sees the end of each
-settled step and not the instants where the transient placed its time points. The first 3 readings of
+steps every 20 ns and the meter is read 2 ns before the next step, at the same place in every step.
+At ss_hot the follower has not quite settled there (the output still moves by up to 0.7 mV/ns), so the
+trim benches put a time point 0.1 ns before every reading. Without it the meter passed on the output
+of whichever time point came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to
++0.010 % when the largest time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
 every leg are left out while the follower catches up, and each leg is fitted by least squares against
 the step index.
 

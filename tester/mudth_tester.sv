@@ -54,8 +54,7 @@ module mudth_tester #(
   real left;
   int first, final_code;
 
-  // one meter reading per DAC step, taken at the end of the step so that the fit sees settled plateaus and
-  // not the instants at which the transient happened to place its time points
+  // one meter reading per DAC step, at the same place near the end of every step
   task automatic take_reading(input string phase, input int index, output logic [MeterBits-1:0] reading);
     #(StepNs - LeadNs);
     reading = meter;
