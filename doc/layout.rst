@@ -137,8 +137,10 @@ th_caparray
 
 The array holds both sides' Cs, Cf and trim units in one block of cap_mim_m3_1 units with a dummy
 ring. Side p is drawn in the left half and side n is its mirror image about the vertical centre line,
-so x_p and x_n see the same wiring. Each half is five columns by six rows of main units (7.87 um by
-7.64 um), 15 Cs and 15 Cf, in the pattern below (row 0 at the bottom, column 0 at the outer edge).
+so x_p and x_n see the same wiring. Each half is five columns by six rows of main units, 15 Cs and 15
+Cf, in the pattern below (row 0 at the bottom, column 0 at the outer edge). The Cf units are 7.87 um
+by 7.64 um, and the Cs units are 0.13 um narrower, which takes out the wiring that the extraction adds
+to Cs at x (see below).
 Within a side the column centroids of Cs and Cf coincide and their row centroids differ by one
 fifteenth of a row (0.78 um), which is the closest an odd count allows on six rows.
 
@@ -169,7 +171,10 @@ The bottom plates are metal 3. Between the rows, each channel carries an f track
 above, and every Cs unit reaches the bp track under it while every Cf unit reaches the f track above
 it. The bp tracks join on a spine at the outer edge and the f tracks on a spine at the centre line.
 The top plates are metal 4, joined by a strap over each column, a strap over the trim row and a bus
-along the top, which leaves the array at the outer edge toward the switch bank. Unrelated metal 3
+along the top, which leaves the array at the outer edge toward the switch bank. Each signal unit takes
+its top plate through a contact strip down its middle (1 um wide for a main unit, 0.5 um for a trim
+unit) rather than over its whole area, because Magic counts metal 4 over the bottom plate as wiring
+on top of the MIM device, although capm shields it. Unrelated metal 3
 keeps 1.34 um from every capm edge, Magic's rule for the MIM.
 
 The dummy ring is one metal 3 ring under every dummy unit, with each dummy's top plate tied to it
@@ -180,7 +185,9 @@ the port at the bottom edge.
 
 The switch bank lies below the ring, ten tiles a side at a pitch of 3.8 um. A tile stacks the park
 pfet, the select pfet, the select nfet and the park nfet, each in its own guard ring. The body rails
-run on metal 1 through the rings, vdd joined at the outer end and vss toward the centre. The gate
+run on metal 1 through the rings, vdd joined at the outer end and vss toward the centre. Each unit
+lane runs 0.26 um from the next tile's x lane, and a dummy x lane stands beside the last one, so every
+trim plate has the same wiring to x. The gate
 lines of the five bits and their complements run on metal 3 below the tiles. On side p they are tied
 to vdd and vss for code 16 at the ends of the lines, and on side n they are the trim ports.
 
@@ -196,19 +203,23 @@ to vdd and vss for code 16 at the ends of the lines, and on side n they are the 
    * - Cell size
      - 128.2 um by 121.1 um, 15 522 um²
    * - Wiring capacitance
-     - 1275 fF
-   * - ``caparray_lsb.lsb_pct``, extracted, worst of tt, ss_cold and ff_hot
-     - 0.0955 %, within 0.09 % to 0.097 %
+     - 1045 fF
+   * - ``caparray_lsb.lsb_pct``, extracted, over tt, ss_cold and ff_hot
+     - 0.0907 % (ss_cold) to 0.0930 %, within 0.09 % to 0.097 %
    * - ``caparray_lsb.fixed_diff_ff``, extracted, worst corner
-     - 0.98 fF, at most 2 fF
+     - 0.41 fF, at most 2 fF
 
-The wiring from x to its own bp (112.7 fF a side) and to its own f (102.6 fF) is mostly the plate area
-of the MIM units counted a second time, as in th_bootsw, because Magic extracts the metal 4 over the
-metal 3 plate under each capm. It enters Cs and Cf in proportion on both sides, and the simulation
-carries it, so the trim figures add it (``scripts/caparray_probe.py --netlist`` writes it next to the
-unit values and ``scripts/ratio_from_caps.py`` adds x to bp to Cs and x to f to Cf). The rest of the
-wiring at x (79.8 fF a side, most of it to the dummy ring and the trim units) is part of Cp. The
-figures of this section come from ``signoff run signoff/th_caparray.toml`` on the extracted layout.
+In hold the wiring from x to its own bp (55.2 fF a side) adds to Cs, the wiring from x to its own f
+(43.8 fF) adds to Cf, each selected trim plate adds its wiring to x (2.6 fF to 3.1 fF) to Cs, and each
+parked plate adds its wiring to bp (1.2 fF) to Cs. Together these put 30.5 fF more on Cs than on Cf at
+code 16, and the narrower Cs units take the same amount out, so Cs/Cf at code 16 on the extracted
+array is 1.0001 at typical. ``scripts/caparray_probe.py --netlist`` writes this wiring next to the
+unit values, and ``scripts/ratio_from_caps.py`` counts it by the state of each trim switch. The rest
+of the wiring at x (54.0 fF a side, most of it to the dummy ring and the switch bank) is part of Cp.
+The trim steps on the extracted array lie between 0.0758 % and 0.1118 % of Cf. Bit 0 weighs
+0.0759 % rather than 0.0935 %, because the wide unit of bit 0 stands 1.4 um from the bp spine and its
+parked plate carries 0.37 fF more to bp than the narrow one. The figures of this section come from
+``signoff run signoff/th_caparray.toml`` on the extracted layout and from the extracted netlist.
 
 The planted layout fault ``tests/faults/caparray_trim_via.patch`` leaves out the via2 between each
 trim unit and its switch lane, and LVS fails on it.

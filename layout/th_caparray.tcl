@@ -70,11 +70,20 @@ proc via {kind x1 y1 x2 y2 {dir y}} {
 }
 
 # a MIM unit with its bottom plate 0.2 um beyond capm and its top plate on metal4
-proc mim {x y w l} {
+# Magic counts metal4 over the bottom plate as wiring on top of the MIM device, although capm shields
+# it, so a signal unit takes its top plate through a strip of contact width down the middle.
+proc mim {x y w l {contact 0}} {
   rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
   rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-  rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
-  rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+  if {$contact > 0} {
+    set left [expr {$x + ($w - $contact) / 2.0}]
+    set right [expr {$left + $contact}]
+  } else {
+    set left [expr {$x + 0.2}]
+    set right [expr {$x + $w - 0.2}]
+  }
+  rect mimcapcontact $left [expr {$y + 0.2}] $right [expr {$y + $l - 0.2}]
+  rect metal4 [expr {$left - 0.005}] [expr {$y + 0.195}] [expr {$right + 0.005}] [expr {$y + $l - 0.195}]
 }
 
 # a dummy unit, its top plate tied to the ring through a via3 above or below
@@ -125,7 +134,7 @@ set rows {
 proc half {} {
   global side center unit_w unit_l column_pitch row_pitch column_x0 trim_y row_y0 ring_y
   global tile_pitch tile_x0 tile_top gate_top track_gap track_w rows device_def
-  global CS_TRIM_WIDTHS CF_TRIM_WIDTHS SIDE_P_CODE
+  global CS_TRIM_WIDTHS CF_TRIM_WIDTHS SIDE_P_CODE CS_UNIT_WIDTH
 
   set plate_top_gap [expr {0.2 + $track_gap}]
   set last_tile [expr {$tile_x0 + 9 * $tile_pitch}]
@@ -139,7 +148,11 @@ proc half {} {
     set y [expr {$row_y0 + $r * $row_pitch}]
     for {set c 0} {$c < 5} {incr c} {
       set x [expr {$column_x0 + $c * $column_pitch}]
-      mim $x $y $unit_w $unit_l
+      if {[lindex $pattern $r $c] eq "s"} {
+        mim [expr {$x + ($unit_w - $CS_UNIT_WIDTH) / 2.0}] $y $CS_UNIT_WIDTH $unit_l 1.0
+      } else {
+        mim $x $y $unit_w $unit_l 1.0
+      }
       set stub_x [expr {$x + $unit_w / 2.0 - 1.0}]
       if {[lindex $pattern $r $c] eq "s"} {
         rect metal3 $stub_x [expr {$y - $plate_top_gap - $track_w}] [expr {$stub_x + 2.0}] [expr {$y - 0.2}]
@@ -182,14 +195,14 @@ proc half {} {
   for {set k 0} {$k < 10} {incr k} {
     set middle [expr {$tile_x0 + $k * $tile_pitch + 1.31}]
     set w [lindex $CS_TRIM_WIDTHS $k]
-    mim [expr {$middle - $w / 2.0}] $trim_y $w $unit_l
+    mim [expr {$middle - $w / 2.0}] $trim_y $w $unit_l 0.5
     rect metal3 [expr {$middle - 0.21}] [expr {$trim_y - 0.84}] [expr {$middle + 0.21}] $trim_y
     via via2 [expr {$middle - 0.16}] [expr {$trim_y - 0.8}] [expr {$middle + 0.16}] [expr {$trim_y - 0.48}]
     rect metal4 [expr {$middle - 0.25}] [expr {$trim_y + $unit_l - 0.2}] [expr {$middle + 0.25}] [expr {$strap_y + 0.5}]
   }
   set x [expr {$tile_x0 + 9 * $tile_pitch + 1.31 + [lindex $CS_TRIM_WIDTHS 9] / 2.0 + 0.2 + 1.2 + 0.2}]
   foreach w $CF_TRIM_WIDTHS {
-    mim $x $trim_y $w $unit_l
+    mim $x $trim_y $w $unit_l 0.5
     set middle [expr {$x + $w / 2.0}]
     rect metal3 [expr {$middle - 0.5}] [expr {$trim_y + $unit_l + 0.2}] [expr {$middle + 0.5}] [expr {$trim_y + $unit_l + $plate_top_gap + $track_w}]
     rect metal4 [expr {$middle - 0.25}] [expr {$trim_y + $unit_l - 0.2}] [expr {$middle + 0.25}] [expr {$strap_y + 0.5}]
@@ -224,7 +237,7 @@ proc half {} {
 
   # bank buses
   rect metal3 5.4 [expr {$trim_y - 7.25}] [expr {$last_tile - 1.15}] [expr {$trim_y - 6.75}]
-  rect metal3 4.3 [expr {$trim_y - 8.15}] [expr {$last_tile - 1.75}] [expr {$trim_y - 7.65}]
+  rect metal3 4.3 [expr {$trim_y - 8.15}] [expr {$last_tile + 1.8}] [expr {$trim_y - 7.65}]
 
   # switch tiles
   for {set k 0} {$k < 10} {incr k} {
@@ -286,6 +299,12 @@ proc half {} {
       via via2 $lane($gate) [expr {$line_top - 0.36}] [expr {$lane($gate) + 0.32}] [expr {$line_top - 0.04}]
     }
   }
+
+  # an x lane beside the last unit lane, so every unit lane has the same neighbours
+  set x [expr {$tile_x0 + 10 * $tile_pitch - 2.07}]
+  set bottom [expr {$tile_top - 15.795 - 0.155 - 0.16}]
+  rect metal2 $x $bottom [expr {$x + 0.32}] [expr {$trim_y - 7.65}]
+  via via2 $x [expr {$trim_y - 8.1}] [expr {$x + 0.32}] [expr {$trim_y - 7.7}]
 
   # body rails, vdd joined at the outer end and vss toward the centre
   set vdd_x [expr {$tile_x0 - 2.7}]

@@ -42,6 +42,12 @@ def trim_widths(code):
 # Cf repeats Cs at mid code unit for unit, so the two carry the same edge and Cs/Cf at mid code
 # stays 1 at every capacitance corner.
 CF_WIDTHS = [UNIT_WIDTH] * MAIN_UNITS + trim_widths(SIDE_P_CODE)
+
+# The main Cs units are drawn narrower by WIRING_WIDTH, which takes out the drawn array's wiring that
+# adds to Cs in hold (x to the selected trim plates, the parked plates to bp, and x to bp beyond x to
+# f), so that Cs/Cf at mid code is 1 on the extracted array at typical.
+WIRING_WIDTH = 0.13
+CS_UNIT_WIDTH = UNIT_WIDTH - WIRING_WIDTH
 CF_UNITS = len(CF_WIDTHS)
 
 
@@ -60,7 +66,7 @@ def cf(corner):
 
 
 def cs(code, corner):
-    return sum(unit_cap(width, corner) for width in [UNIT_WIDTH] * MAIN_UNITS + trim_widths(code))
+    return sum(unit_cap(width, corner) for width in [CS_UNIT_WIDTH] * MAIN_UNITS + trim_widths(code))
 
 
 def lsb(corner):
@@ -203,8 +209,8 @@ def schematic():
             reason = "cf main unit" if index < MAIN_UNITS else "as cs trim unit at mid code"
             sheet.mim(140 * index, base, f"Cf_{side}{index + 1}", width, f"x_{side}", f"f_{side}", reason)
         for index in range(MAIN_UNITS):
-            sheet.mim(140 * index, base + 200, f"Cs_{side}{index + 1}", UNIT_WIDTH, f"x_{side}", f"bp_{side}",
-                      "cs unit, 0.985 cf with trim")
+            sheet.mim(140 * index, base + 200, f"Cs_{side}{index + 1}", CS_UNIT_WIDTH, f"x_{side}", f"bp_{side}",
+                      "cs unit, narrower by the wiring at x")
         for bit in range(BITS):
             selected, deselected = side_gates(side, bit)
             y = base + 400 + 140 * bit
@@ -223,7 +229,8 @@ def tcl_sizes():
     for bit in range(BITS):
         cs_trim += [wide_width(bit), NARROW_WIDTH]
     cf_trim = CF_WIDTHS[MAIN_UNITS:]
-    pairs = [("UNIT_WIDTH", f"{UNIT_WIDTH}"), ("UNIT_LENGTH", f"{UNIT_LENGTH}"),
+    pairs = [("UNIT_WIDTH", f"{UNIT_WIDTH}"), ("CS_UNIT_WIDTH", f"{CS_UNIT_WIDTH:.2f}"),
+             ("UNIT_LENGTH", f"{UNIT_LENGTH}"),
              ("SIDE_P_CODE", f"{SIDE_P_CODE}"),
              ("CS_TRIM_WIDTHS", "{" + " ".join(f"{width:.2f}" for width in cs_trim) + "}"),
              ("CF_TRIM_WIDTHS", "{" + " ".join(f"{width:.2f}" for width in cf_trim) + "}")]
