@@ -161,7 +161,8 @@ schematics (th_ota with its tail and top sources at L = 2), with the output kept
 ``build/crossings/``. The amplifier's current at ff_hot_1v62 is 7 µA under the 600 µA that its row
 holds at tt, and it reaches 612 µA at ff_hot with 1.98 V, where the row does not apply.
 
-The trim bench at ff_hot with 1.62 V and 125 C, on the schematic with th_ota's new sizing
+The trim bench at ff_hot with 1.62 V and 125 C, on the schematic with th_ota's new sizing, before
+the array was drawn and before the trim benches put a time point ahead of every meter reading
 (``signoff sim signoff/mudth.toml trim --corner ff_hot --at vdd=1.62 --samples 2 --seed 1``), trimmed
 both draws:
 
