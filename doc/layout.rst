@@ -140,8 +140,7 @@ ring. Side p is drawn in the left half and side n is its mirror image about the 
 so x_p and x_n see the same wiring. Each half is five columns by six rows of main units, 15 Cs and 15
 Cf, in the pattern below (row 0 at the bottom, column 0 at the outer edge). The Cf units are 7.87 um
 by 7.64 um, and the Cs units are 0.13 um narrower, which takes out the wiring that the extraction adds
-to Cs at x (see below).
-Within a side the column centroids of Cs and Cf coincide and their row centroids differ by one
+to Cs at x (see below). Within a side the column centroids of Cs and Cf coincide and their row centroids differ by one
 fifteenth of a row (0.78 um), which is the closest an odd count allows on six rows.
 
 .. list-table::
@@ -174,8 +173,8 @@ The top plates are metal 4, joined by a strap over each column, a strap over the
 along the top, which leaves the array at the outer edge toward the switch bank. Each signal unit takes
 its top plate through a contact strip down its middle (1 um wide for a main unit, 0.5 um for a trim
 unit) rather than over its whole area, because Magic counts metal 4 over the bottom plate as wiring
-on top of the MIM device, although capm shields it. Unrelated metal 3
-keeps 1.34 um from every capm edge, Magic's rule for the MIM.
+on top of the MIM device, although capm shields it. Unrelated metal 3 keeps 1.34 um from every capm
+edge, Magic's rule for the MIM.
 
 The dummy ring is one metal 3 ring under every dummy unit, with each dummy's top plate tied to it
 through a via3, so every dummy has both plates on vss and LVS drops it. The bottom row of the ring is
@@ -187,8 +186,7 @@ The switch bank lies below the ring, ten tiles a side at a pitch of 3.8 um. A ti
 pfet, the select pfet, the select nfet and the park nfet, each in its own guard ring. The body rails
 run on metal 1 through the rings, vdd joined at the outer end and vss toward the centre. Each unit
 lane runs 0.26 um from the next tile's x lane, and a dummy x lane stands beside the last one, so every
-trim plate has the same wiring to x. The gate
-lines of the five bits and their complements run on metal 3 below the tiles. On side p they are tied
+trim plate has the same wiring to x. The gate lines of the five bits and their complements run on metal 3 below the tiles. On side p they are tied
 to vdd and vss for code 16 at the ends of the lines, and on side n they are the trim ports.
 
 .. list-table::

@@ -19,43 +19,50 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 
 ## Results
 
-Figures on the schematic (every leaf cell as transistors, with estimated wire loads), worst over the
-corners of each row, and the model is not built yet. Only th_bootsw is drawn so far. Its estimated
-wire loads were removed from the schematic when it was drawn, after the run below, and its own
-sign-off on the extracted netlist is described in `doc/layout.rst`.
-
-Run: `signoff run signoff/mudth.toml` on the schematic, 22 minutes on 8 cores (156 core-minutes),
-at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C). The trim rows run five mismatch seeds at each corner. Verdict: `SIGNOFF OPEN` once
-every failing item is listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone (commit 09e186a), which runs
+`signoff run` on every configuration in `signoff/`. In the whole circuit (`signoff/mudth.toml`)
+th_bootsw and th_caparray are simulated from their extracted layouts (Magic, capacitance only), and
+th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics. Each figure is the worst
+over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C), and the trim rows run five mismatch draws at each corner. The verdict is
+`SIGNOFF OPEN`: every item that fails stands in `signoff/pending`. The real-number model is not
+built yet, so no figure comes from it.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, held error | at most 8 mV | 3.38 mV | tt | met |
-| function, held error | at most 8 mV | 6.62 mV | ss_hot | met |
-| power, bench bias included | at most 2.2 mW | 1.157 mW | tt | met |
-| settling, 90 ns after the hold edge | at most 1 mV | 0.012 mV | ss_cold | met |
+| function_typical, held error | at most 8 mV | 1.56 mV | tt | met |
+| function, held error | at most 8 mV | 3.55 mV | ss_hot | met |
+| power, bench bias included | at most 2.2 mW | 1.182 mW | tt | met |
+| settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | met |
 | sfdr, 2.42 MHz full scale | at least 66 dBc | 72.9 dBc | ss_hot | met |
-| residual_mismatch after trim | at most 0.1 % | 0.064 % where trimmed | tt | open: the tester refuses at ss_cold |
-| mid_code_mismatch (reported) | none | 0.040 % where trimmed | tt | stretch |
-| rejection after trim | at least 50 dB | 45.3 dB | ss_hot | open |
-| rejection_stretch | at least 60 dB | 45.3 dB | ss_hot | stretch |
-| noise in hold, 125 C (estimate) | at most 250 uV | 213 uV | ff_hot | met |
-| dm_phase_margin | at least 60 deg | 82.7 deg | ff_hot, -40 C | met |
-| cm_phase_margin | at least 60 deg | 91.3 deg | ss_cold, -40 C | met |
-| startup | at most 5 us | 1.50 us | tt | met |
+| residual_mismatch after trim | at most 0.1 % | 0.028 % on 19 of 20 runs | tt | open: the tester refused tt sample 5 |
+| mid_code_mismatch (reported) | none | 0.028 % on 19 of 20 runs | tt | stretch |
+| rejection after trim | at least 50 dB | 70.9 dB on 19 of 20 runs | ss_cold | open: the same run |
+| rejection_stretch | at least 60 dB | 70.9 dB on 19 of 20 runs | ss_cold | stretch |
+| noise in hold, 125 C (estimate) | at most 250 uV | 210 uV | ff_hot | met |
+| dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C, test mode | met |
+| cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | met |
+| startup | at most 5 us | 3.70 us | ss_cold | met |
 | model_agreement | at most 3 dB | none | | open: no model yet |
-| device_voltage (own row) | at most 1.98 V | 2.074 V | ff_hot | open after three attempts |
-| trim_floor (own row) | at most 2.5 uV | 0.2 uV where trimmed | ss_hot | open: no value at ss_cold |
-| residual_side_p_high (own row) | at most 0.1 % | 0.077 % (code 28) | tt | met |
-| residual_side_p_low (own row) | at most 0.1 % | 0.015 % (code 3) | tt | met |
+| device_voltage (own row) | at most 1.98 V | 2.137 V | ff_hot | open |
+| trim_floor (own row) | at most 2.5 uV | 0.015 uV on 19 of 20 runs | ss_cold | open: the same run |
+| fgmt_error (own row) | within 0.03 % | 0.040 % | ss_cold | open after three attempts |
+| startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | met |
+| residual_side_p_high (own row) | at most 0.1 % | 0.034 % (code 28) | tt | met |
+| residual_side_p_low (own row) | at most 0.1 % | 0.042 % (code 3) | tt | met |
 
-At tt the trim bench on transistors trims each seed at code 16 or 17 and reads a rejection of 60.5 to
-70.6 dB with a floor under 0.07 uV. The planted fault `tests/faults/tail_width.patch` fails the
-settling row. Run times of one bench at tt in that run, with the other benches sharing the cores:
-func 98 s, settle 83 s, sfdr 295 s, trim 248 s, trim_high 255 s, trim_low 258 s, noise 40 s, stab 47 s
-a temperature, startup 164 s, stress 73 s at ff_hot. The whole of `.ci/run` on a clean clone with an
-empty HOME took 21.4 minutes on 8 cores (148 core-minutes) and gave the same figures.
+The two drawn cells are signed off alone on their extracted layouts, with zero DRC errors in the
+kit's KLayout deck and in Magic's rules and an LVS match. `signoff run signoff/th_bootsw.toml` reads
+an on-resistance of 41.3 ohm at ss_hot (at most 60 ohm). `signoff run signoff/th_caparray.toml` reads
+a trim step of 0.0907 % to 0.0930 % (0.09 % to 0.097 %) and 0.41 fF of difference in fixed capacitance
+between x_p and x_n (at most 2 fF). `doc/layout.rst` describes both cells, `doc/crossings.rst` the
+crossing corners (schematic), and `doc/blocks.rst` the block budgets (schematic). The planted faults
+`tests/faults/tail_width.patch` and `tests/faults/caparray_trim_via.patch` fail the settling row and
+LVS.
+
+The whole of `.ci/run` took 32.3 minutes on 8 cores and 226 minutes of processor time (user and
+system), over the budget of 200 minutes. The 22 trim runs take about 143 of those minutes, at about
+6.5 minutes each while eight benches share the cores.
 
 ## Use
 
