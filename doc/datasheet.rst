@@ -73,8 +73,8 @@ Trim
 
 With code c, Cs_n = 0.985·Cf0 + c·LSB. Each bit is the difference of two rectangular units of the
 main unit's length, so the LSB stays between 0.092 % and 0.095 % of Cf at every capacitance corner
-(``caparray_lsb`` block bench, schematic) and reads 0.0955 % at worst on the extracted array
-(``signoff run signoff/th_caparray.toml``). The tester sequence is described in ``tester.rst``, and the
+(``caparray_lsb`` block bench, schematic) and reads 0.0907 % to 0.0930 % on the extracted array
+(``signoff run signoff/th_caparray.toml``, tt, ss_cold and ff_hot). The tester sequence is described in ``tester.rst``, and the
 drawn cells in ``layout.rst``.
 
 Test mode

@@ -51,8 +51,10 @@ def read_cell(path, cell="th_caparray"):
         if words[0] == ".subckt":
             inside = words[1] == cell
             continue
-        if words[0] == ".ends" or not inside:
-            inside = inside and words[0] != ".ends"
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
             continue
         if words[0].startswith("x"):
             model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
