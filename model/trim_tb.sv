@@ -1,0 +1,99 @@
+`timescale 1ns/1ps
+
+// The transistor trim bench on the model: the same tester, clock, ramp DAC, meter, common-mode step and
+// ripple as benches/trim.sp. Held samples go to the file named by +samples=FILE in the format of
+// scripts/ripple_dft.py.
+module trim_tb #(
+  parameter real CsScaleP = 1.0,
+  parameter real CpExtraP = 0.0,
+  parameter bit T1Open = 1'b0,
+  parameter bit T2Open = 1'b0,
+  parameter bit StuckMeter = 1'b0,
+  parameter real Vdd = 1.8,
+  parameter real RipplePeak = 25.0e-3,
+  parameter real RippleHz = 1.0e6,
+  parameter real RippleStartNs = 14000.0,
+  parameter real CmStepNs = 13000.0,
+  parameter real CmStep = 50.0e-3,
+  parameter real EndNs = 16500.0,
+  parameter bit Report = 1'b1
+);
+  localparam real Pi = 3.14159265358979;
+  localparam real Vcmi = 0.8;
+
+  real vdd = Vdd;
+  real vinp = Vcmi;
+  real vinn = Vcmi;
+  real vd;
+  logic clk = 1'b1;
+  wire [30:0] pins;
+  wire done = pins[22];
+  wire fault = pins[21];
+  wire [3:0] status = pins[20:17];
+  wire [4:0] trim = pins[27:23];
+
+  model_rig #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open),
+              .StuckMeter(StuckMeter), .Report(Report)) rig (
+    .vdd(vdd), .vinp(vinp), .vinn(vinn), .clk(clk), .vd(vd), .pins(pins)
+  );
+
+  // clk high in track, hold edge k at 95 ns + k*200 ns
+  initial begin
+    #95.0;
+    forever begin
+      clk = 1'b0;
+      #100.0;
+      clk = 1'b1;
+      #100.0;
+    end
+  end
+
+  // ripple on the supply and on both inputs, common-mode step on both inputs
+  function automatic real ripple(input realtime now);
+    return (now < RippleStartNs) ? 0.0 : RipplePeak * $sin(2.0 * Pi * RippleHz * (now - RippleStartNs) * 1.0e-9);
+  endfunction
+
+  // updated halfway between the model's steps
+  initial begin
+    #0.125;
+    forever begin
+      vdd = Vdd + ripple($realtime);
+      vinp = Vcmi + (($realtime > CmStepNs) ? CmStep : 0.0) + ripple($realtime);
+      vinn = vinp;
+      #0.25;
+    end
+  end
+
+  // held samples 90 ns after the hold edge: floor window 55 to 64, ripple window 72 to 81
+  task automatic record(input int fd, input string window, input int first);
+    for (int k = first; k < first + 10; k++) begin
+      #(95.25 + k * 200.0 + 90.0 - $realtime);
+      $fdisplay(fd, "%s %.6e %.9e", window, $realtime * 1.0e-9, vd);
+    end
+  endtask
+
+  string samples;
+  int fd;
+
+  initial begin
+    if (!$value$plusargs("samples=%s", samples))
+      samples = "ripple_samples.txt";
+    fd = $fopen(samples, "w");
+    if (fd == 0)
+      $fatal(1, "cannot write %s", samples);
+    record(fd, "floor", 55);
+    record(fd, "ripple", 72);
+    $fclose(fd);
+    #(EndNs - $realtime);
+    $display("model_done = %0d", done);
+    $display("model_fault = %0d", fault);
+    $display("model_status = %0d", status);
+    $display("model_code = %0d", trim);
+    $display("model_ratio_p = %.9e", rig.dut.cs[0] / rig.dut.cf[0]);
+    $display("model_ratio_n = %.9e", rig.dut.cs_n_at(trim) / rig.dut.cf[1]);
+    for (int code = 0; code < 32; code++)
+      $display("model_ratio_n_at_%0d = %.9e", code, rig.dut.cs_n_at(code) / rig.dut.cf[1]);
+    $finish;
+  end
+
+endmodule
