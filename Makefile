@@ -14,8 +14,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
+comma := ,
 
-.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks crossings clean
+.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks crossings clean \
+  model-selfcheck model-params model-records plots
 
 all: netlist layout tester probe stress
 
@@ -132,3 +134,42 @@ crossings: all
 	signoff sim signoff/mudth.toml trim --corner ff_hot --at vdd=1.62 --samples 2 --seed 1 -j 2 \
 	  > $(BUILD)/crossings/trim_ff_hot_1v62.txt
 	@cat $(BUILD)/crossings/trim_ff_hot_1v62.txt
+
+# real-number model: the tester's self-check on a typical part, and the records too long for CI
+MODEL := tester/fgmt_calc.sv tester/mudth_tester.sv model/mudth_model.sv model/model_rig.sv
+MODEL_DIR := $(BUILD)/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUNS := $(BUILD)/signoff/mudth.sim.model_trim/spec/model_trim
+cap_corner = $(if $(filter tt,$(1)),typical,$(if $(filter ff_hot,$(1)),low,high))
+
+model-selfcheck:
+	@mkdir -p $(MODEL_DIR)
+	@iverilog -g2012 -o $(MODEL_DIR)/selfcheck.vvp $(MODEL) model/selfcheck_tb.sv
+	@vvp -n $(MODEL_DIR)/selfcheck.vvp +model_params=tests/cases/model_params_typical.txt
+
+# the block simulations of the model bench at every corner, kept for the records
+model-params: all
+	@mkdir -p $(MODEL_DIR)
+	signoff sim signoff/mudth.toml model_trim --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 3 \
+	  > $(MODEL_DIR)/model_trim.txt || { cat $(MODEL_DIR)/model_trim.txt; exit 1; }
+	@cat $(MODEL_DIR)/model_trim.txt
+	@for corner in $(MODEL_CORNERS); do mkdir -p $(MODEL_DIR)/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/model_params.txt $(MODEL_DIR)/$$corner/model_params.txt || exit 1; done
+
+model-records: model-params
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "== $$corner"; \
+	  python3 scripts/model_draws.py --params $(MODEL_DIR)/$$corner/model_params.txt \
+	    --cap $(call cap_corner,$$corner) --draws 1000 --seed 1 --jobs 3 --out $(MODEL_DIR)/$$corner/draws || exit 1; \
+	  mkdir -p $(MODEL_DIR)/$$corner/sfdr; \
+	  iverilog -g2012 -o $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp model/mudth_model.sv model/sfdr_tb.sv || exit 1; \
+	  vvp -n $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp +model_params=$(MODEL_DIR)/$$corner/model_params.txt \
+	    +samples=$(MODEL_DIR)/$$corner/sfdr/held.txt +transfer=$(MODEL_DIR)/$$corner/sfdr/transfer.txt >/dev/null || exit 1; \
+	  python3 scripts/sfdr.py $(MODEL_DIR)/$$corner/sfdr/held.txt --count 4096 --bin 1967 || exit 1; \
+	  python3 scripts/model_sweeps.py --params $(MODEL_DIR)/$$corner/model_params.txt --jobs 3 \
+	    --out $(MODEL_DIR)/$$corner/sweeps || exit 1; \
+	done > $(MODEL_DIR)/records.txt 2>&1 || { cat $(MODEL_DIR)/records.txt; exit 1; }
+	@cat $(MODEL_DIR)/records.txt
+
+plots:
+	python3 scripts/datasheet_plots.py --records $(MODEL_DIR) --out doc

@@ -8,6 +8,7 @@ module model_rig #(
   parameter bit T1Open = 1'b0,
   parameter bit T2Open = 1'b0,
   parameter bit StuckMeter = 1'b0,
+  parameter real StepNs = 0.25,
   parameter bit Report = 1'b1
 ) (
   input real vdd,
@@ -35,7 +36,8 @@ module model_rig #(
 
   mudth_tester #(.Report(Report)) tester (.meter(meter), .pins(pins));
 
-  mudth_model #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open)) dut (
+  mudth_model #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open),
+                .StepNs(StepNs)) dut (
     .vdd(vdd), .vss(vss), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vcmo(vcmo), .vcmx(vcmx), .ibias(ibias),
     .vtest(vtest), .clk(clk), .trim(pins[27:23]), .test_en(test_en), .test_side(pins[29]),
     .test_sel(pins[28]), .voutp(voutp), .voutn(voutn)

@@ -124,6 +124,7 @@ module selfcheck_tb #(
     $display("cases = %0d", TrimCases + 3);
     $display("trim_failures = %0d", trim_failures);
     $display("refusal_failures = %0d", refusal_failures);
+    $display("failures = %0d", trim_failures + refusal_failures);
     $display("t2_open_written = %0d", open_t2_written || open_t2_pins[21] !== 1'b1);
     $finish;
   end

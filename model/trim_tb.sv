@@ -16,6 +16,8 @@ module trim_tb #(
   parameter real CmStepNs = 13000.0,
   parameter real CmStep = 50.0e-3,
   parameter real EndNs = 16500.0,
+  parameter bit Record = 1'b1,
+  parameter real ModelStepNs = 0.25,
   parameter bit Report = 1'b1
 );
   localparam real Pi = 3.14159265358979;
@@ -33,7 +35,7 @@ module trim_tb #(
   wire [4:0] trim = pins[27:23];
 
   model_rig #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open),
-              .StuckMeter(StuckMeter), .Report(Report)) rig (
+              .StuckMeter(StuckMeter), .StepNs(ModelStepNs), .Report(Report)) rig (
     .vdd(vdd), .vinp(vinp), .vinn(vinn), .clk(clk), .vd(vd), .pins(pins)
   );
 
@@ -55,12 +57,12 @@ module trim_tb #(
 
   // updated halfway between the model's steps
   initial begin
-    #0.125;
+    #(ModelStepNs / 2.0);
     forever begin
       vdd = Vdd + ripple($realtime);
       vinp = Vcmi + (($realtime > CmStepNs) ? CmStep : 0.0) + ripple($realtime);
       vinn = vinp;
-      #0.25;
+      #(ModelStepNs);
     end
   end
 
@@ -78,12 +80,14 @@ module trim_tb #(
   initial begin
     if (!$value$plusargs("samples=%s", samples))
       samples = "ripple_samples.txt";
-    fd = $fopen(samples, "w");
-    if (fd == 0)
-      $fatal(1, "cannot write %s", samples);
-    record(fd, "floor", 55);
-    record(fd, "ripple", 72);
-    $fclose(fd);
+    if (Record) begin
+      fd = $fopen(samples, "w");
+      if (fd == 0)
+        $fatal(1, "cannot write %s", samples);
+      record(fd, "floor", 55);
+      record(fd, "ripple", 72);
+      $fclose(fd);
+    end
     #(EndNs - $realtime);
     $display("model_done = %0d", done);
     $display("model_fault = %0d", fault);

@@ -1,0 +1,89 @@
+`timescale 1ns/1ps
+
+// A coherent full-scale tone on the model at a fixed code. Held samples 90 ns after each hold edge go to
+// +samples=FILE as `time value` lines, and the differential input at each hold edge beside the held
+// output to +transfer=FILE.
+module sfdr_tb #(
+  parameter int Count = 4096,
+  parameter int Bin = 1967,
+  parameter int Skip = 16,
+  parameter real Amplitude = 0.4,
+  parameter real Vdd = 1.8,
+  parameter int Code = 16,
+  parameter real StepNs = 0.25
+);
+  localparam real Pi = 3.14159265358979;
+  localparam real PeriodNs = 200.0;
+  localparam real ToneHz = 1.0e9 / PeriodNs * Bin / Count;
+
+  real vdd = Vdd;
+  real vinp = 0.8;
+  real vinn = 0.8;
+  real vtest = 0.8;
+  real vcmi = 0.8;
+  real vcmo = 0.8;
+  real vcmx = 0.55;
+  real ibias = 10.0e-6;
+  real vss = 0.0;
+  real voutp, voutn;
+  logic clk = 1'b1;
+  logic [4:0] trim = Code;
+
+  mudth_model #(.StepNs(StepNs)) dut (
+    .vdd(vdd), .vss(vss), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vcmo(vcmo), .vcmx(vcmx), .ibias(ibias),
+    .vtest(vtest), .clk(clk), .trim(trim), .test_en(1'b0), .test_side(1'b0), .test_sel(1'b0),
+    .voutp(voutp), .voutn(voutn)
+  );
+
+  initial begin
+    #95.0;
+    forever begin
+      clk = 1'b0;
+      #100.0;
+      clk = 1'b1;
+      #100.0;
+    end
+  end
+
+  // updated halfway between the model's steps
+  initial begin
+    real tone;
+    #(StepNs / 2.0);
+    forever begin
+      tone = Amplitude * $sin(2.0 * Pi * ToneHz * $realtime * 1.0e-9);
+      vinp = vcmi + tone;
+      vinn = vcmi - tone;
+      #(StepNs);
+    end
+  end
+
+  string samples, transfer;
+  int samples_fd, transfer_fd;
+  real hold_edge, input_at_edge;
+
+  initial begin
+    if (!$value$plusargs("samples=%s", samples))
+      $fatal(1, "no +samples=FILE");
+    if (!$value$plusargs("transfer=%s", transfer))
+      $fatal(1, "no +transfer=FILE");
+    samples_fd = $fopen(samples, "w");
+    transfer_fd = $fopen(transfer, "w");
+    if (samples_fd == 0 || transfer_fd == 0)
+      $fatal(1, "cannot write the records");
+    for (int k = Skip; k < Skip + Count; k++) begin
+      hold_edge = 95.0 + k * PeriodNs;
+      #(hold_edge - $realtime);
+      input_at_edge = 2.0 * Amplitude * $sin(2.0 * Pi * ToneHz * hold_edge * 1.0e-9);
+      #(90.25);
+      $fdisplay(samples_fd, "%.6e %.9e", $realtime * 1.0e-9, voutp - voutn);
+      $fdisplay(transfer_fd, "%.9e %.9e", input_at_edge, voutp - voutn);
+    end
+    $fclose(samples_fd);
+    $fclose(transfer_fd);
+    $display("tone_hz = %.6g", ToneHz);
+    $display("ratio_p = %.9e", dut.cs[0] / dut.cf[0]);
+    $display("ratio_n = %.9e", dut.cs_n_at(trim) / dut.cf[1]);
+    $finish;
+  end
+
+endmodule
