@@ -15,7 +15,7 @@ TESTER := tester/fgmt_calc.sv tester/mudth_tester.sv
 TESTER_VVP := $(BUILD)/tester/mudth_tester.vvp
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester check signoff blocks crossings clean
+.PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester tester-reset check signoff blocks crossings clean
 
 all: netlist layout tester probe stress
 
@@ -101,6 +101,11 @@ test-tester:
 	@mkdir -p $(BUILD)/tester
 	iverilog -g2012 -Wall -o $(BUILD)/tester/fgmt_tb.vvp $(TESTER) tester/tests/fgmt_plant.sv tester/tests/fgmt_tb.sv
 	vvp -n $(BUILD)/tester/fgmt_tb.vvp
+
+tester-reset:
+	@mkdir -p $(BUILD)/tester
+	iverilog -g2012 -Wall -o $(BUILD)/tester/reset_tb.vvp $(TESTER) tester/tests/fgmt_plant.sv tester/tests/reset_tb.sv
+	vvp -n $(BUILD)/tester/reset_tb.vvp
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -2,9 +2,13 @@
 * The tester is compiled by: iverilog -g2012 -o build/tester/mudth_tester.vvp tester/fgmt_calc.sv tester/mudth_tester.sv
 
 .model tester_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tester/mudth_tester.vvp"]
-atester [d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d_meter12 d_meter11 d_meter10 d_meter9 d_meter8 d_meter7 d_meter6 d_meter5 d_meter4 d_meter3 d_meter2 d_meter1 d_meter0]
+atester [d_restart d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d_meter12 d_meter11 d_meter10 d_meter9 d_meter8 d_meter7 d_meter6 d_meter5 d_meter4 d_meter3 d_meter2 d_meter1 d_meter0]
 + [d_test_en d_test_side d_test_sel d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done d_fault d_status3 d_status2 d_status1 d_status0
 + d_dac16 d_dac15 d_dac14 d_dac13 d_dac12 d_dac11 d_dac10 d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] tester_cosim
+
+* restart held low
+.model tester_level adc_bridge(in_low=0.5 in_high=0.5)
+arestart [0] [d_restart] tester_level
 
 * test pins, 0/vdd with 0.5 ns edges through 50 ohm
 .model tester_pin dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)

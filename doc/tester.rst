@@ -114,6 +114,17 @@ for example ``iverilog -Pmudth_tester.SwitchNs=200.0``. ``RampSteps`` is the len
 ``-Pmudth_tester.Trace=1`` every reading is printed as a ``fgmt_trace`` line with its phase, step
 index, time and value.
 
+Restart
+-------
+
+While ``restart`` is high the tester holds every pin at its idle value (``test_en``, ``test_side``
+and ``test_sel`` low, code 16, ``done`` and ``fault`` low, status 0 and DAC code 0) and abandons any
+sequence in progress. When ``restart`` falls the sequence starts again from the beginning, and every
+time in the table above counts from the fall instead of from the start of the run. A fall at a
+whole number of clock periods therefore enters test mode where the bench's clk is high, as the run
+from time zero does. A tester whose ``restart`` stays low runs the sequence once from time zero, and
+every sequence that runs to its end prints its own lines. The trim benches hold ``restart`` low.
+
 Refusals
 --------
 
@@ -158,8 +169,22 @@ the first code is written, so a refusal at that point returns the code to 16.
 Pins
 ----
 
-d_cosim takes one input and one output vector, so the module has the ports ``meter[19:0]`` and
-``pins[30:0]``. The first node of each vector on the bench is its most significant bit.
+d_cosim takes one input and one output vector, so the module has the input ports ``restart`` and
+``meter[19:0]`` and the output port ``pins[30:0]``. The input vector holds the input ports in their
+order of declaration. The first node of each vector on the bench is its most significant bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits of the input vector
+     - Signal
+     - Meaning
+   * - 20
+     - ``restart``
+     - idle pins while high, new sequence from its fall
+   * - 19:0
+     - ``meter[19:0]``
+     - reading of ``voutp - voutn``
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +231,8 @@ Bench fragment
 --------------
 
 ``benches/trim_tester.inc`` holds the d_cosim instance, its bridges, the DAC and the meter. It
-expects ``.param vdd`` and the compiled tester in ``build/tester/mudth_tester.vvp``.
+expects ``.param vdd`` and the compiled tester in ``build/tester/mudth_tester.vvp``. The restart bit
+comes from an adc_bridge on ground, so it stays low.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +290,56 @@ unchanged. In the stand-in the last is a drift rate that grows with the time the
 (``DriftRise``), and the side's e must then stay within 0.002 % of its true value. Whole sequences
 against the stand-in trim to their expected codes, and refused ones end with ``fault`` and no code
 written.
+
+The planted fault ``tests/faults/tester_code_sign.patch`` reverses the sign of the first code in
+``first_code``. With it applied to a copy of the tree, 15 of the 72 checks of this testbench fail
+(side p 0.3 % large ends at code 14 in place of 19).
+
+The reset run checks the tester's pins for unknown bits and its restart, again against the
+stand-in (side p 0.3 % large, code 19):
+
+.. code-block:: sh
+
+   make tester-reset
+
+It runs one whole sequence from time zero, raises ``restart`` after ``done`` and lets it fall 30 ns
+past a clock period, raises it again 5105 ns after that fall (inside the Cs triangle of side n at
+code 16), and lets it fall on a clock period for a second whole sequence. Every bit of ``pins`` is
+checked for x and z at ``#0`` and at every change of ``pins``. From 1 ns after each rise of
+``restart`` until its fall, ``pins`` must hold the idle values. The pin changes of the second
+sequence and of the interrupted one must match those of the first in value and in time from their
+own start, and the second sequence must end with the code and status of the first. Each sequence
+must reach ``done`` within 60 clock periods (``BoundPeriods``) of its start. The run prints the lines
+below and exits non-zero through ``$fatal`` on any failure. The sign-off row ``tester_reset_run``
+(``signoff/mudth.toml``) requires ``unknown_bits`` = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+     - Reading
+   * - ``unknown_bits``
+     - unknown bits of ``pins``, summed over every check
+     - 0
+   * - ``checks``
+     - checks for unknown bits
+     - 523
+   * - ``sequences``
+     - sequences that reached ``done``
+     - 2
+   * - ``idle_errors``
+     - readings of ``pins`` off the idle values while ``restart`` is high
+     - 0
+   * - ``timing_errors``
+     - pin changes that differ from the first sequence
+     - 0
+   * - ``code``, ``status``
+     - end of the first sequence
+     - 19, 0
+   * - ``code_after_restart``, ``status_after_restart``
+     - end of the second sequence
+     - 19, 0
 
 ``tests/cases/cosim_ramp.sp`` wires the DAC straight into the meter inside ngspice. The tester's
 fitted slope ``fgmt_s1_p`` must equal the DAC's ``dac_slope`` (-1.09375 V/us), and side n is then

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// d_cosim takes one input and one output vector, so the pins are packed (MSB first on the bench):
+// d_cosim takes one input and one output vector, each packed in port order (MSB first on the bench):
+// inputs = {restart, meter[19:0]},
 // pins = {test_en, test_side, test_sel, trim[4:0], done, fault, status[3:0], dac[16:0]}.
 // dac is a two's complement code around the bench's idle level of vtest (vcmi), because d_cosim holds
 // every output at zero through the operating point and until the first change of the vector.
@@ -29,6 +30,7 @@ module mudth_tester #(
   parameter bit Report = 1'b1,
   parameter bit Trace = 1'b0
 ) (
+  input wire restart,
   input wire [fgmt_calc::MeterBits-1:0] meter,
   output wire [30:0] pins
 );
@@ -52,6 +54,7 @@ module mudth_tester #(
   real drift, cs_up, cs_down, cf_up, cf_down;
   real error_p, error_n_mid, error_n_code, step;
   real left;
+  real origin = 0.0;
   int first, final_code;
 
   // one meter reading per DAC step, at the same place near the end of every step
@@ -116,9 +119,10 @@ module mudth_tester #(
 
   // normal mode for at least ExitNs from the last exit, up to the next entry instant
   task automatic wait_for_entry(input real left);
-    real now, next;
+    real now, start, next;
     now = $realtime;
-    next = StartNs + $ceil((left + ExitNs - StartNs) / ClockNs) * ClockNs;
+    start = origin + StartNs;
+    next = start + $ceil((left + ExitNs - start) / ClockNs) * ClockNs;
     #(next - now);
   endtask
 
@@ -207,7 +211,7 @@ module mudth_tester #(
 
   int result;
 
-  initial begin
+  task automatic run_sequence();
     // a change at time zero sends the whole vector, mid code included, to the bench
     trim = MidCode;
     trim_sequence(result);
@@ -226,6 +230,30 @@ module mudth_tester #(
       $display("fgmt_status = %0d", result);
     if (Report && result == Ok)
       $display("fgmt_code = %0d", trim);
+  endtask
+
+  task automatic rest();
+    test_en = 1'b0;
+    test_side = 1'b0;
+    test_sel = 1'b0;
+    trim = MidCode;
+    done = 1'b0;
+    fault = 1'b0;
+    status_pins = 4'd0;
+    dac = '0;
+  endtask
+
+  // Every time of the sequence counts from origin, the start of the run or the fall of restart. A fall at a
+  // whole number of clock periods therefore still enters test mode where clk is high.
+  initial forever begin
+    origin = $realtime;
+    fork
+      run_sequence();
+    join_none
+    wait (restart);
+    disable fork;
+    rest();
+    wait (!restart);
   end
 
 endmodule

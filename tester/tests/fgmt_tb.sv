@@ -18,7 +18,7 @@ module fgmt_case #(
   wire [fgmt_calc::MeterBits-1:0] meter;
   wire [30:0] pins;
 
-  mudth_tester #(.Report(1'b0)) tester (.meter(meter), .pins(pins));
+  mudth_tester #(.Report(1'b0)) tester (.restart(1'b0), .meter(meter), .pins(pins));
 
   // Cs_n at code 16 equals Cf, and every case but the step cases has the nominal step
   fgmt_plant #(
