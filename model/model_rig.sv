@@ -34,7 +34,7 @@ module model_rig #(
   wire test_en = pins[30];
   wire signed [16:0] dac = pins[16:0];
 
-  mudth_tester #(.Report(Report)) tester (.meter(meter), .pins(pins));
+  mudth_tester #(.Report(Report)) tester (.restart(1'b0), .meter(meter), .pins(pins));
 
   mudth_model #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open),
                 .StepNs(StepNs)) dut (

@@ -181,11 +181,12 @@ module mudth_model #(
     return linear * (1.0 + rise * swing + bend * swing * swing);
   endfunction
 
-  // first-order settling toward the target, slew-limited on each output
+  // first-order settling toward the target with the loop's time constant, slew-limited on each output
   task automatic settle(input real target);
-    real rate, tau, dt, limit;
+    real rate, tau, dt, limit, feedback;
     dt = StepNs * 1.0e-9;
-    tau = 1.0 / (2.0 * Pi * ota_gbw);
+    feedback = (cf[P] / total(P) + cf[N] / total(N)) / 2.0;
+    tau = 1.0 / (2.0 * Pi * ota_gbw * feedback);
     limit = 2.0 * ota_slew;
     rate = (target - vd) / tau;
     if (rate > limit)

@@ -1,0 +1,92 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+
+
+def test_printed_figures_reads_name_value_lines():
+    text = "fgmt_code = 19\nnoise line\nmodel_ratio_p = 1.0028e+00\nmodel_code = 19\n"
+    figures = model_bench.printed_figures(text)
+    assert figures == {"fgmt_code": 19.0, "model_ratio_p": 1.0028, "model_code": 19.0}
+
+
+def test_require_fails_on_missing_and_not_finite():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.require({}, "model_code", "run")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.require({"model_code": float("nan")}, "model_code", "run")
+
+
+def ratios_with_steps(steps):
+    ratios = [1.0]
+    for step in steps:
+        ratios.append(ratios[-1] + step / 100.0)
+    return {f"model_ratio_n_at_{code}": value for code, value in enumerate(ratios)}
+
+
+def test_code_steps_finds_the_largest_and_least_step():
+    steps = [0.0935] * 31
+    steps[14] = -0.28
+    steps[20] = 0.467
+    largest, least, _, _ = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert largest == pytest.approx(0.467, rel=1e-9)
+    assert least == pytest.approx(-0.28, rel=1e-9)
+    steps[14], steps[20] = 0.467, -0.28
+    largest, least, _, _ = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert largest == pytest.approx(0.467, rel=1e-9)
+    assert least == pytest.approx(-0.28, rel=1e-9)
+
+
+def test_equal_steps_have_no_nonlinearity_and_a_short_step_has():
+    _, _, nonlinearity, _ = model_bench.code_steps(ratios_with_steps([0.0935] * 31), "run")
+    assert nonlinearity == pytest.approx(0.0, abs=1e-6)
+    assert model_bench.code_steps(ratios_with_steps([0.0935] * 31), "run")[3] == pytest.approx(0.0935, rel=1e-9)
+    steps = [0.0935] * 31
+    steps[0] = 0.0935 * 0.8
+    steps[1] = 0.0935 * 1.2
+    _, _, nonlinearity, _ = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert nonlinearity == pytest.approx(0.2, rel=1e-3)
+    # a bit that adds nothing is a whole step short
+    steps[0] = 0.0
+    steps[1] = 0.0935 * 2
+    _, _, nonlinearity, _ = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert nonlinearity > 0.9
+
+
+def test_code_steps_needs_every_code():
+    figures = ratios_with_steps([0.0935] * 31)
+    del figures["model_ratio_n_at_31"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_steps(figures, "run")
+
+
+def test_floor_margin():
+    model_bench.check_floor({"ripple_uv": 40.0, "floor_uv": 12.0}, "run")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_floor({"ripple_uv": 40.0, "floor_uv": 13.0}, "run")
+
+
+def test_skew_mim_lands_inside_the_array():
+    text = ".subckt th_ota xp xn\nX1 a b c\n.ends\n.subckt th_caparray bp_p x_p f_p\nX2 x_p f_p cap\n.ends\n"
+    lines = model_bench.add_skew_mim(text).splitlines()
+    assert lines.index(model_bench.SKEW_MIM) == 5
+    assert lines[6] == ".ends"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.add_skew_mim(".subckt th_ota xp xn\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.add_skew_mim(".subckt th_caparray bp_p f_p\n.ends\n")
+
+
+def test_inline_deck_types_in_includes(tmp_path):
+    inner = tmp_path / "inner.inc"
+    inner.write_text("r1 a b 1k\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    outer = tmp_path / "outer.sp"
+    outer.write_text("title\n.include inner.inc\n.end\n")
+    text = model_bench.inline_deck("outer.sp", str(tmp_path))
+    assert "r1 a b 1k" in text
+    assert f"{model_bench.ROOT}/x.vvp" in text
+    with pytest.raises(model_bench.BenchError):
+        model_bench.inline_deck("missing.sp", str(tmp_path))
