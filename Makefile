@@ -141,7 +141,8 @@ crossings: all
 	@cat $(BUILD)/crossings/trim_ff_hot_1v62.txt
 
 # real-number model: the tester's self-check on a typical part, and the records too long for CI
-MODEL := tester/fgmt_calc.sv tester/mudth_tester.sv model/mudth_model.sv model/model_rig.sv
+MODEL_PART := model/mudth_model.sv model/model_part.sv model/sample_clock.sv
+MODEL := tester/fgmt_calc.sv tester/mudth_tester.sv $(MODEL_PART) model/model_rig.sv
 MODEL_DIR := $(BUILD)/model
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := $(BUILD)/signoff/mudth.sim.model_trim/spec/model_trim
@@ -167,7 +168,7 @@ model-records: model-params
 	  python3 scripts/model_draws.py --params $(MODEL_DIR)/$$corner/model_params.txt \
 	    --cap $(call cap_corner,$$corner) --draws 1000 --seed 1 --jobs 3 --out $(MODEL_DIR)/$$corner/draws || exit 1; \
 	  mkdir -p $(MODEL_DIR)/$$corner/sfdr; \
-	  iverilog -g2012 -o $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp model/mudth_model.sv model/sfdr_tb.sv || exit 1; \
+	  iverilog -g2012 -o $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp $(MODEL_PART) model/sfdr_tb.sv || exit 1; \
 	  vvp -n $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp +model_params=$(MODEL_DIR)/$$corner/model_params.txt \
 	    +samples=$(MODEL_DIR)/$$corner/sfdr/held.txt +transfer=$(MODEL_DIR)/$$corner/sfdr/transfer.txt >/dev/null || exit 1; \
 	  python3 scripts/sfdr.py $(MODEL_DIR)/$$corner/sfdr/held.txt --count 4096 --bin 1967 || exit 1; \

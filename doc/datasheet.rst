@@ -68,14 +68,57 @@ Pins
 The standard load is 1 pF of ``cap_mim_m3_1`` on each output. The benches drive the inputs from 50 Ω
 per side, ``clk`` with 0.5 ns edges through 50 Ω and the references through 100 Ω.
 
+Block diagram
+-------------
+
+::
+
+            phi1                 th_caparray                       th_ota
+   vinp --[th_bootsw]-- bp_p --| Cs_p |-- x_p --+------------------ x_p     ota_outp --+-- voutp
+                        S3 to vcmi   S2 to vcmx +--| Cf_p |-- f_p --[Sf]-----------------+   S4 to vcmo
+   vinn --[th_bootsw]-- bp_n --| Cs_n |-- x_n --+------------------ x_n     ota_outn --+-- voutn
+                        trim[4:0] on Cs_n       +--| Cf_n |-- f_n --[Sf]-----------------+
+                                                       th_cmfb senses voutp and voutn, drives vctrl
+   clk, test_en, test_side, test_sel --[th_clkgen]-- phases, test gating    ibias --[th_bias]-- bias lines
+   vtest --[T1, T2, T3, Tfol in th_switches]-- test paths of the FGMT
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply ``vdd``
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 125 C
+   * - sample rate
+     - 5 MS/s, ``clk`` high in track for half the period
+   * - input
+     - 1.6 Vpp differential around ``vcmi`` = 0.8 V
+   * - references
+     - ``vcmi`` = ``vcmo`` = 0.8 V, ``vcmx`` = 0.55 V, each through at most 100 Ω
+   * - bias
+     - 10 µA into ``ibias``
+   * - load
+     - 1 pF of ``cap_mim_m3_1`` on each output
+
 Trim
 ----
 
 With code c, Cs_n = 0.985·Cf0 + c·LSB. Each bit is the difference of two rectangular units of the
 main unit's length, so the LSB stays between 0.092 % and 0.095 % of Cf at every capacitance corner
-(``caparray_lsb`` block bench, schematic) and reads 0.0907 % to 0.0930 % on the extracted array
-(``signoff run signoff/th_caparray.toml``, tt, ss_cold and ff_hot). The tester sequence is described in ``tester.rst``, and the
-drawn cells in ``layout.rst``.
+(``caparray_lsb`` block bench, schematic). On the extracted array the mean step over the code range is
+0.0925 % to 0.0945 % and no step departs from the mean by more than 0.24 of it (``trim_lsb`` and
+``trim_dnl``, model on the extracted array). Bit 0 is the short one (1.54 fF at tt against 1.9 fF for
+a step of the other bits), because of the wiring extracted at its units, so the steps on either side
+of a carry out of bit 0 read 0.075 % and 0.113 % of Cf. ``signoff run signoff/th_caparray.toml``
+reads 0.0907 % to 0.0930 % for the step that it measures.
+
+The trim code is static. It must be driven from a register on the macro's own ``vdd``, because the
+trim gates couple that supply into x, and a code driven from another supply would add its ripple.
 
 Test mode
 ---------
@@ -86,7 +129,65 @@ selects whether ``vtest`` drives the bottom plate of Cs (T1, with T3 holding the
 ``vcmo``) or the outer plate of Cf (T2, with S3 holding the bottom plate at ``vcmi``). Side n is
 tested with p and n exchanged.
 
-Figures
+Test-mode sequence
+------------------
+
+The tester (``tester/mudth_tester.sv``, described in ``tester.rst``) measures each side's ratio with
+the floating-gate measurement technique and writes the code. A tester that follows this sequence on
+other equipment must keep its rules:
+
+#. Run in normal mode for at least 1.4 µs after power-up, so the common-mode feedback has settled.
+#. Raise ``test_en`` only while ``clk`` is high, with ``vtest`` at 0.8 V and ``test_sel`` low.
+   ``test_side`` selects the side (0 is p) and must not change inside test mode.
+#. Hold ``vtest`` still for 6 steps of 20 ns and fit the drift Sd of ``voutp - voutn``.
+#. Ramp ``vtest`` up and back down over 18 steps of 21.9 mV each (about 0.61 to 0.99 V), reading the
+   output 2 ns before each step, and fit each leg. This is S1, the slope of the Cs plate.
+#. Set ``test_sel`` high at the bottom of the ramp and repeat the triangle. This is S2, the slope of
+   the Cf plate. Hold ``vtest`` still again and fit the drift once more.
+#. Leave test mode with ``vtest`` back at 0.8 V, and stay in normal mode for at least two clock
+   periods before the next side.
+#. With S1' and S2' the slopes less the mean drift, e = 2(S1' - S2')/(S1' + S2') for each side. Side
+   p is measured, then side n at code 16, and c = 16 + round((e_p - e_n)/0.0935 %) is written. Side n
+   is measured again at c, and the code moves by one where the measured step predicts a smaller
+   residual.
+
+The part is refused and no code is written when a corrected leg has the wrong sign or is more than
+30 % from its expected magnitude, when abs(e) reaches 2 % on either side, when the code would need
+clamping, or when the meter repeats a reading on a ramp. ``tester.rst`` lists the status codes.
+
+Results
 -------
 
-The sign-off figures are in the README's results table, each with the run that made it.
+The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
+clone (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
+simulated. ``extracted core`` is the whole circuit in ngspice with th_bootsw and th_caparray from their
+extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, th_cmfb and th_bias
+from their schematics. ``model`` is the real-number model in Icarus with parameters from block
+simulations at the same corner, on the same netlists. The trim rows run five mismatch draws at each
+corner, and the phase margins are taken at -40, 27 and 125 C at each corner. The table is typed out by
+``scripts/results_table.py`` from the run's folder.
+
+.. include:: results.rst
+
+The two drawn cells are signed off alone on their extracted layouts (``signoff/th_bootsw.toml`` and
+``signoff/th_caparray.toml``), with zero DRC errors and an LVS match.
+
+Model records
+-------------
+
+The records below are too long for CI and run on the model with the parameters that the model bench
+makes at each corner (``make model-records``, results in ``model.rst``).
+
+.. image:: model_transfer.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_rejection.png
+
+.. image:: model_residual.png
+
+The layouts of the two drawn cells are in ``layout.rst``.
+
+.. image:: th_caparray_layout.png
+
+.. image:: th_bootsw_layout.png

@@ -23,10 +23,6 @@ module model_rig #(
   localparam int MeterBits = fgmt_calc::MeterBits;
 
   real vcmi = 0.8;
-  real vcmo = 0.8;
-  real vcmx = 0.55;
-  real ibias = 10.0e-6;
-  real vss = 0.0;
   real vtest = 0.8;
   real voutp, voutn;
   logic [MeterBits-1:0] meter = 2**(MeterBits-1);
@@ -36,11 +32,9 @@ module model_rig #(
 
   mudth_tester #(.Report(Report)) tester (.restart(1'b0), .meter(meter), .pins(pins));
 
-  mudth_model #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open),
-                .StepNs(StepNs)) dut (
-    .vdd(vdd), .vss(vss), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vcmo(vcmo), .vcmx(vcmx), .ibias(ibias),
-    .vtest(vtest), .clk(clk), .trim(pins[27:23]), .test_en(test_en), .test_side(pins[29]),
-    .test_sel(pins[28]), .voutp(voutp), .voutn(voutn)
+  model_part #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .T1Open(T1Open), .T2Open(T2Open), .StepNs(StepNs)) part (
+    .vdd(vdd), .vinp(vinp), .vinn(vinn), .vtest(vtest), .clk(clk), .trim(pins[27:23]), .test_en(test_en),
+    .test_side(pins[29]), .test_sel(pins[28]), .voutp(voutp), .voutn(voutn)
   );
 
   always @(dac)

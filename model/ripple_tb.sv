@@ -20,30 +20,16 @@ module ripple_tb #(
   real vinp = 0.8;
   real vinn = 0.8;
   real vtest = 0.8;
-  real vcmi = 0.8;
-  real vcmo = 0.8;
-  real vcmx = 0.55;
-  real ibias = 10.0e-6;
-  real vss = 0.0;
   real voutp, voutn;
-  logic clk = 1'b1;
+  wire clk;
   logic [4:0] trim = Code;
 
-  mudth_model #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .StepNs(StepNs)) dut (
-    .vdd(vdd), .vss(vss), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vcmo(vcmo), .vcmx(vcmx), .ibias(ibias),
-    .vtest(vtest), .clk(clk), .trim(trim), .test_en(1'b0), .test_side(1'b0), .test_sel(1'b0),
-    .voutp(voutp), .voutn(voutn)
+  model_part #(.CsScaleP(CsScaleP), .CpExtraP(CpExtraP), .StepNs(StepNs)) part (
+    .vdd(vdd), .vinp(vinp), .vinn(vinn), .vtest(vtest), .clk(clk), .trim(trim), .test_en(1'b0),
+    .test_side(1'b0), .test_sel(1'b0), .voutp(voutp), .voutn(voutn)
   );
 
-  initial begin
-    #95.0;
-    forever begin
-      clk = 1'b0;
-      #100.0;
-      clk = 1'b1;
-      #100.0;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
   // updated halfway between the model's steps
   initial begin
@@ -53,7 +39,7 @@ module ripple_tb #(
       ripple = ($realtime < RippleStartNs) ? 0.0
                : RipplePeak * $sin(2.0 * Pi * RippleHz * ($realtime - RippleStartNs) * 1.0e-9);
       vdd = Vdd + ripple;
-      vinp = vcmi + ripple;
+      vinp = 0.8 + ripple;
       vinn = vinp;
       #(StepNs);
     end

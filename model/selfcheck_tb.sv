@@ -14,17 +14,9 @@ module selfcheck_tb #(
 
   real vdd = Vdd;
   real vin = 0.8;
-  logic clk = 1'b1;
+  wire clk;
 
-  initial begin
-    #95.0;
-    forever begin
-      clk = 1'b0;
-      #100.0;
-      clk = 1'b1;
-      #100.0;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
   // trim cases
   int trim_failures = 0;
@@ -45,11 +37,11 @@ module selfcheck_tb #(
       int expected, code;
       real ratio_p, error, best;
       wait (pins[22] === 1'b1);
-      ratio_p = rig.dut.cs[0] / rig.dut.cf[0];
+      ratio_p = rig.part.dut.cs[0] / rig.part.dut.cf[0];
       expected = 0;
       best = 1.0;
       for (int candidate = 0; candidate < 32; candidate++) begin
-        error = $abs(ratio_p - rig.dut.cs_n_at(candidate) / rig.dut.cf[1]);
+        error = $abs(ratio_p - rig.part.dut.cs_n_at(candidate) / rig.part.dut.cf[1]);
         if (error < best) begin
           best = error;
           expected = candidate;

@@ -20,30 +20,16 @@ module sfdr_tb #(
   real vinp = 0.8;
   real vinn = 0.8;
   real vtest = 0.8;
-  real vcmi = 0.8;
-  real vcmo = 0.8;
-  real vcmx = 0.55;
-  real ibias = 10.0e-6;
-  real vss = 0.0;
   real voutp, voutn;
-  logic clk = 1'b1;
+  wire clk;
   logic [4:0] trim = Code;
 
-  mudth_model #(.StepNs(StepNs)) dut (
-    .vdd(vdd), .vss(vss), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vcmo(vcmo), .vcmx(vcmx), .ibias(ibias),
-    .vtest(vtest), .clk(clk), .trim(trim), .test_en(1'b0), .test_side(1'b0), .test_sel(1'b0),
-    .voutp(voutp), .voutn(voutn)
+  model_part #(.StepNs(StepNs)) part (
+    .vdd(vdd), .vinp(vinp), .vinn(vinn), .vtest(vtest), .clk(clk), .trim(trim), .test_en(1'b0),
+    .test_side(1'b0), .test_sel(1'b0), .voutp(voutp), .voutn(voutn)
   );
 
-  initial begin
-    #95.0;
-    forever begin
-      clk = 1'b0;
-      #100.0;
-      clk = 1'b1;
-      #100.0;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
   // updated halfway between the model's steps
   initial begin
@@ -51,8 +37,8 @@ module sfdr_tb #(
     #(StepNs / 2.0);
     forever begin
       tone = Amplitude * $sin(2.0 * Pi * ToneHz * $realtime * 1.0e-9);
-      vinp = vcmi + tone;
-      vinn = vcmi - tone;
+      vinp = 0.8 + tone;
+      vinn = 0.8 - tone;
       #(StepNs);
     end
   end
@@ -81,8 +67,8 @@ module sfdr_tb #(
     $fclose(samples_fd);
     $fclose(transfer_fd);
     $display("tone_hz = %.6g", ToneHz);
-    $display("ratio_p = %.9e", dut.cs[0] / dut.cf[0]);
-    $display("ratio_n = %.9e", dut.cs_n_at(trim) / dut.cf[1]);
+    $display("ratio_p = %.9e", part.dut.cs[0] / part.dut.cf[0]);
+    $display("ratio_n = %.9e", part.dut.cs_n_at(trim) / part.dut.cf[1]);
     $finish;
   end
 

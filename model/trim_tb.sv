@@ -27,7 +27,7 @@ module trim_tb #(
   real vinp = Vcmi;
   real vinn = Vcmi;
   real vd;
-  logic clk = 1'b1;
+  wire clk;
   wire [30:0] pins;
   wire done = pins[22];
   wire fault = pins[21];
@@ -39,16 +39,7 @@ module trim_tb #(
     .vdd(vdd), .vinp(vinp), .vinn(vinn), .clk(clk), .vd(vd), .pins(pins)
   );
 
-  // clk high in track, hold edge k at 95 ns + k*200 ns
-  initial begin
-    #95.0;
-    forever begin
-      clk = 1'b0;
-      #100.0;
-      clk = 1'b1;
-      #100.0;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
   // ripple on the supply and on both inputs, common-mode step on both inputs
   function automatic real ripple(input realtime now);
@@ -93,10 +84,10 @@ module trim_tb #(
     $display("model_fault = %0d", fault);
     $display("model_status = %0d", status);
     $display("model_code = %0d", trim);
-    $display("model_ratio_p = %.9e", rig.dut.cs[0] / rig.dut.cf[0]);
-    $display("model_ratio_n = %.9e", rig.dut.cs_n_at(trim) / rig.dut.cf[1]);
+    $display("model_ratio_p = %.9e", rig.part.dut.cs[0] / rig.part.dut.cf[0]);
+    $display("model_ratio_n = %.9e", rig.part.dut.cs_n_at(trim) / rig.part.dut.cf[1]);
     for (int code = 0; code < 32; code++)
-      $display("model_ratio_n_at_%0d = %.9e", code, rig.dut.cs_n_at(code) / rig.dut.cf[1]);
+      $display("model_ratio_n_at_%0d = %.9e", code, rig.part.dut.cs_n_at(code) / rig.part.dut.cf[1]);
     $finish;
   end
 

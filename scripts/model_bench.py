@@ -15,8 +15,8 @@ import ripple_dft  # noqa: E402
 import trim_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL_SOURCES = ["tester/fgmt_calc.sv", "tester/mudth_tester.sv", "model/mudth_model.sv", "model/model_rig.sv",
-                 "model/trim_tb.sv"]
+MODEL_SOURCES = ["tester/fgmt_calc.sv", "tester/mudth_tester.sv", "model/mudth_model.sv", "model/model_part.sv",
+                 "model/model_rig.sv", "model/sample_clock.sv", "model/trim_tb.sv"]
 CODES = 32
 
 # the agreement's imbalance: Cs_p about three trim steps large, a MIM of about 8 fF from x_p to vss,

@@ -16,6 +16,7 @@ RIPPLE_PEAK = 25e-3
 # 100 held samples span 20 us, so every frequency here fits whole periods
 FREQUENCIES = (0.1e6, 0.2e6, 0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.45e6)
 CODES = range(32)
+PART = ["model/mudth_model.sv", "model/model_part.sv", "model/sample_clock.sv"]
 
 
 def compile_bench(folder, top, sources, defines, name):
@@ -28,7 +29,7 @@ def compile_bench(folder, top, sources, defines, name):
 
 def ripple_point(folder, params, scale, code, frequency):
     name = f"ripple_c{code}_f{int(frequency)}"
-    binary = compile_bench(folder, "ripple_tb", ["model/mudth_model.sv", "model/ripple_tb.sv"],
+    binary = compile_bench(folder, "ripple_tb", PART + ["model/ripple_tb.sv"],
                            {"CsScaleP": scale, "Code": code, "RippleHz": frequency}, name)
     samples = os.path.join(folder, f"{name}.txt")
     model_bench.run(["vvp", "-n", binary, f"+model_params={params}", f"+samples={samples}"],
@@ -44,7 +45,7 @@ def ripple_point(folder, params, scale, code, frequency):
 
 
 def transfer(folder, params):
-    binary = compile_bench(folder, "sfdr_tb", ["model/mudth_model.sv", "model/sfdr_tb.sv"],
+    binary = compile_bench(folder, "sfdr_tb", PART + ["model/sfdr_tb.sv"],
                            {"Count": 256, "Bin": 1, "Skip": 16}, "transfer")
     model_bench.run(["vvp", "-n", binary, f"+model_params={params}", f"+samples={folder}/transfer_held.txt",
                      f"+transfer={folder}/transfer.txt"], os.path.join(folder, "transfer.log"), folder)
