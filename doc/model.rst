@@ -94,3 +94,167 @@ hold a test switch open.
 Not modelled: the trim gates' coupling of the supply into x, the clock feedthrough of the phases,
 noise, and the amplifier's output common-mode error. The model holds at the bench's 10 µA bias and
 reads neither ``ibias`` nor ``vss``.
+
+Parameters at the corners
+-------------------------
+
+``make model-params`` runs the corner bench of the model (``signoff sim signoff/mudth.toml
+model_trim``) at the four corners and keeps each corner's parameter file in ``build/model``. The
+main figures read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``ota_gain``
+     - 790
+     - 1092
+     - 795
+     - 541
+   * - ``ota_gbw`` (MHz)
+     - 103
+     - 112
+     - 82
+     - 97
+   * - ``ota_slew`` (V/µs)
+     - 51.8
+     - 47.5
+     - 46.1
+     - 52.7
+   * - ``ota_follower_gain``
+     - 0.9970
+     - 0.9985
+     - 0.9973
+     - 0.9951
+   * - ``cp_p`` (fF)
+     - 482
+     - 443
+     - 529
+     - 555
+   * - ``s2_ron`` (Ω)
+     - 128
+     - 169
+     - 254
+     - 123
+   * - ``leak_x`` (pA)
+     - -1.1
+     - -1.1
+     - -43
+     - -43
+
+``ota_gbw`` is the differential loop's unity-gain frequency divided by its feedback factor, and the
+model takes its hold time constant as 1/(2π·β·GBW) with β = Cf/(Cs + Cf + Cp). At tt and ss_cold
+``leak_x`` is ngspice's gmin at the floating node, not a device leakage; with gmin at 1e-15 it reads
+about -5 fA at tt.
+
+Agreement with the transistors
+------------------------------
+
+The bench ``model`` (``scripts/model_bench.py agreement``) gives the transistors and the model the
+same three imbalances. Side p's Cs is scaled by 1.0028, about three trim steps, by altering its MIM
+values in the run. A MIM of 1.9 by 1.9 µm (about 8.4 fF) is added from x_p to vss inside
+th_caparray, and th_ota's input device on x_p is drawn 5 % wide, both in the bench's own copy of the
+cells. The model's parameters come from the block simulations of that same copy, and side p's Cs is
+scaled by the same factor. Both run the tester's sequence, a 50 mV common-mode step and 50 mVpp of
+1 MHz ripple on the supply and both inputs, as in ``benches/trim.sp``, and the rejection is the same
+DFT of held samples. The bench stops with an error when either rejection lies within 10 dB of the
+floor that the same run reads over a ripple-free window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors (extracted core)
+     - Model
+   * - code written
+     - 19
+     - 19
+   * - rejection after trim
+     - 54.72 dB
+     - 55.39 dB
+   * - ripple at 1 MHz in the held output
+     - 45.9 µV
+     - 42.5 µV
+   * - floor
+     - 0.012 µV
+     - 3e-27 µV
+
+``model.agreement_db`` reads 0.67 dB against the limit of 3 dB (``signoff sim signoff/mudth.toml model
+--corner tt``, to be confirmed by the CI run in the datasheet). A first trial with a 6.1 fF MIM read
+57.7 dB on the transistors; the larger MIM brings the rejection near 55 dB. Most of the rejected
+ripple is the k·ΔP term of the added MIM, 8.4 fF·k/Cf·25 mV = 45 µV with k = 0.44. The amplifier's
+imbalance adds about 2 µV through its supply rejection (3.5e-5 referred to its input, times the noise
+gain of 2.3) and less through its common-mode-to-differential gain (2.5e-5).
+
+Records
+-------
+
+``make model-records`` runs the records below at each corner from the parameter files of
+``make model-params``, and ``make plots`` draws the datasheet's figures from them. The numbers here
+come from one such run.
+
+Trim over 1000 mismatch draws (``scripts/model_draws.py``, seed 1). Each draw moves every MIM unit of
+the array by its own Gaussian draw with the kit's area mismatch of ``cap_mim_m3_1`` (0.47 % µm over
+the square root of the unit's area, as typed into ``scripts/caparray_sizes.py``), and the tester
+trims the model part with side p's Cs at its drawn value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Refused
+     - Codes
+     - Mid-code mismatch, 1σ
+     - Residual, mean and 1σ
+     - Worst residual
+     - Residuals over 0.05 %
+   * - tt
+     - 0
+     - 15 to 18
+     - 0.033 %
+     - 0.0016 % and 0.024 %
+     - -0.057 %
+     - 2
+   * - ss_cold
+     - 0
+     - 15 to 17
+     - 0.029 %
+     - 0.0010 % and 0.023 %
+     - -0.050 %
+     - 0
+   * - ss_hot
+     - 0
+     - 15 to 17
+     - 0.029 %
+     - 0.0009 % and 0.023 %
+     - -0.050 %
+     - 0
+   * - ff_hot
+     - 0
+     - 15 to 18
+     - 0.038 %
+     - 0.0008 % and 0.025 %
+     - -0.082 %
+     - 7
+
+Every residual is under the 0.1 % limit. The draws over half a step come from bit 0's short step
+(``failures.rst``). On ff_hot draw 302, for example, the mid-code mismatch is 0.1165 %, the first
+code is 17, and the step measured from 16 to 17 is bit 0's 0.075 %. The tester predicts a smaller
+residual at 18 and moves there, but the step from 17 to 18 is 0.113 %, so the residual ends at
+-0.078 % where 17 would have left 0.042 %.
+
+SFDR from 4096 held samples of a 2.401 MHz full-scale tone (bin 1967) at code 16, read with
+``scripts/sfdr.py``: 80.7 dBc at tt, 85.4 dBc at ss_cold, 73.4 dBc at ss_hot and 74.5 dBc at ff_hot.
+The largest spur is the third harmonic folded to 2.2 MHz, which comes from the on-resistance of
+th_bootsw changing with the input. The 64-sample transistor bench ``sfdr`` read 79.7, 83.6, 72.9 and
+73.5 dBc at the same corners in the CI run of commit 09e186a.
+
+Rejection against the code and the ripple frequency (``scripts/model_sweeps.py``), side p's Cs
+0.28 % large and nothing else unmatched: the best code is 19 at every corner, with 80.0 to 80.9 dB,
+and rejection stays at 50 dB or more from code 13 (14 at ff_hot) to code 25. At code 19 it is the same from 0.1 to 2.45 MHz,
+because the only imbalance left is the ratio residual, which acts alike at every frequency. The S2
+path and the amplifier's supply rejection enter only through mismatch, which this part lacks.

@@ -21,7 +21,9 @@ trim benches put a time point 0.1 ns before every reading. Without it the meter 
 of whichever time point came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to
 +0.010 % when the largest time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
 every leg are left out while the follower catches up, and each leg is fitted by least squares against
-the step index.
+the step index. A single reading that stands more than half a step from the leg's line, and 2.5
+times further than any other reading, is taken as a meter glitch and left out of a second fit
+(``fgmt_calc::is_outlier``). The tester prints the number of readings left out as ``fgmt_dropped``.
 
 The drift is read for 6 steps before the triangles and for 6 steps after them, and Sd is the mean of the
 two fits. Sd is subtracted from each leg, and the plate's slope is half the difference of its up and

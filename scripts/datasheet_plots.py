@@ -29,13 +29,12 @@ def transfer_plot(records, out):
     for corner in CORNERS:
         path = os.path.join(records, corner, "sweeps", "transfer.txt")
         data = read_columns(path)
-        order = np.argsort(data[:, 0])
-        axis.plot(data[order, 0], 1e3 * (data[order, 1] - data[order, 0]), label=corner)
+        axis.plot(data[:, 0], 1e3 * (data[:, 1] - data[:, 0]), ".", markersize=2, label=corner)
     axis.set_xlabel("differential input at the hold edge (V)")
     axis.set_ylabel("held output - input (mV)")
     axis.set_title("held output error, 19.5 kHz full-scale tone, model")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, markerscale=4)
     figure.tight_layout()
     figure.savefig(out)
 

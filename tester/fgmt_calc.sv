@@ -64,6 +64,20 @@ package fgmt_calc;
     return (count * sum_ty - sum_t * sum_y) / spread;
   endfunction
 
+  function automatic real fit_intercept(input int count, input real sum_t, input real sum_y, input real sum_tt,
+                                        input real sum_ty);
+    return (sum_y - fit_slope(count, sum_t, sum_y, sum_tt, sum_ty) * sum_t) / count;
+  endfunction
+
+  // A reading further from a leg's line than OutlierSteps of its step, and OutlierRatio times further than
+  // any other reading, is a meter glitch. A smooth bend of the leg never stands out that way.
+  localparam real OutlierSteps = 0.5;
+  localparam real OutlierRatio = 2.5;
+
+  function automatic bit is_outlier(input real largest, input real second, input real slope);
+    return largest > OutlierSteps * (slope < 0.0 ? -slope : slope) && largest > OutlierRatio * second;
+  endfunction
+
   // meter readings
   function automatic real reading_value(input logic [MeterBits-1:0] reading);
     return $itor(reading) - $itor(2**(MeterBits-1));

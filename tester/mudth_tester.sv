@@ -55,6 +55,8 @@ module mudth_tester #(
   real error_p, error_n_mid, error_n_code, step;
   real left;
   real origin = 0.0;
+  real leg [RampSteps];
+  int dropped = 0;
   int first, final_code;
 
   // one meter reading per DAC step, at the same place near the end of every step
@@ -85,22 +87,67 @@ module mudth_tester #(
   // readings alike.
   task automatic ramp_phase(input bit falling, output real slope, inout int status);
     logic [MeterBits-1:0] reading, previous;
-    int count, index, check;
-    real sum_t, sum_y, sum_tt, sum_ty;
-    clear_fit(count, sum_t, sum_y, sum_tt, sum_ty);
+    int index, check;
     previous = 'x;
     for (index = 0; index < RampSteps; index = index + 1) begin
       dac = RampStart + (falling ? RampSteps - 1 - index : index) * StepCodes;
       take_reading(falling ? "down" : "up", index, reading);
+      leg[index] = reading_value(reading);
       if (index >= SkipSteps) begin
         check = reading_status(reading, previous, index > SkipSteps);
         if (status == Ok)
           status = check;
-        add_sample(index, reading_value(reading), count, sum_t, sum_y, sum_tt, sum_ty);
       end
       previous = reading;
     end
+    leg_slope(-1, slope);
+
+    // refit once without a glitch
+    worst_reading(slope, index);
+    if (index >= 0) begin
+      dropped = dropped + 1;
+      if (Trace)
+        $display("fgmt_trace dropped %0d %.1f", index, leg[index]);
+      leg_slope(index, slope);
+    end
+  endtask
+
+  // least-squares slope of the leg's readings past SkipSteps, less the one at skip
+  task automatic leg_slope(input int skip, output real slope);
+    int count;
+    real sum_t, sum_y, sum_tt, sum_ty;
+    clear_fit(count, sum_t, sum_y, sum_tt, sum_ty);
+    for (int index = SkipSteps; index < RampSteps; index++)
+      if (index != skip)
+        add_sample(index, leg[index], count, sum_t, sum_y, sum_tt, sum_ty);
     slope = fit_slope(count, sum_t, sum_y, sum_tt, sum_ty);
+  endtask
+
+  // the reading that stands out from the leg's line as a glitch, or -1
+  task automatic worst_reading(input real slope, output int worst);
+    int count;
+    real sum_t, sum_y, sum_tt, sum_ty, intercept, distance, largest, second;
+    clear_fit(count, sum_t, sum_y, sum_tt, sum_ty);
+    for (int index = SkipSteps; index < RampSteps; index++)
+      add_sample(index, leg[index], count, sum_t, sum_y, sum_tt, sum_ty);
+    intercept = fit_intercept(count, sum_t, sum_y, sum_tt, sum_ty);
+    worst = -1;
+    largest = 0.0;
+    second = 0.0;
+    for (int index = SkipSteps; index < RampSteps; index++) begin
+      distance = leg[index] - intercept - slope * index;
+      if (distance < 0.0)
+        distance = -distance;
+      if (distance > largest) begin
+        second = largest;
+        largest = distance;
+        worst = index;
+      end else if (distance > second) begin
+        second = distance;
+      end
+    end
+    if (!(is_finite(slope) && is_outlier(largest, second, slope)))
+      worst = -1;
   endtask
 
   // Each plate is ramped up and back down over the same codes. The sides are switched only with vtest at
@@ -228,6 +275,8 @@ module mudth_tester #(
     done = 1'b1;
     if (Report)
       $display("fgmt_status = %0d", result);
+    if (Report)
+      $display("fgmt_dropped = %0d", dropped);
     if (Report && result == Ok)
       $display("fgmt_code = %0d", trim);
   endtask

@@ -15,6 +15,7 @@ module fgmt_plant #(
   parameter bit OpenT2 = 1'b0,
   parameter bit Stuck = 1'b0,
   parameter bit Invert = 1'b0,
+  parameter real GlitchNs = -100.0,
   parameter real DacLsb = 12.5e-6,
   parameter real MeterLsb = 2.0e-6
 ) (
@@ -58,6 +59,10 @@ module fgmt_plant #(
       difference = -difference;
     if (!(Stuck && test_en))
       meter = $rtoi($floor(difference / MeterLsb + 0.5)) + 2**(fgmt_calc::MeterBits-1);
+
+    // one reading with its low 16 bits lost, as a transistor run once read
+    if ($realtime > GlitchNs - 1.5 && $realtime < GlitchNs + 0.5)
+      meter = meter & ~20'hFFFF;
   endtask
 
   always @(pins)

@@ -7,7 +7,8 @@ module fgmt_case #(
   parameter real DriftRise = 0.0,
   parameter bit OpenT2 = 1'b0,
   parameter bit Stuck = 1'b0,
-  parameter bit Invert = 1'b0
+  parameter bit Invert = 1'b0,
+  parameter real GlitchNs = -100.0
 ) (
   output wire done,
   output wire fault,
@@ -23,7 +24,7 @@ module fgmt_case #(
   // Cs_n at code 16 equals Cf, and every case but the step cases has the nominal step
   fgmt_plant #(
     .CsP(CsP), .CsN0(2.0e-12 - 16 * StepF), .StepF(StepF), .DriftP(Drift), .DriftN(-Drift),
-    .DriftRise(DriftRise), .OpenT2(OpenT2), .Stuck(Stuck), .Invert(Invert)
+    .DriftRise(DriftRise), .OpenT2(OpenT2), .Stuck(Stuck), .Invert(Invert), .GlitchNs(GlitchNs)
   ) plant (.pins(pins), .meter(meter));
 
   assign done = pins[22];
@@ -61,10 +62,10 @@ module fgmt_tb;
   endfunction
 
   // sequence cases
-  wire [13:0] done, fault;
-  wire [3:0] status [14];
-  wire [4:0] code [14];
-  wire [13:0] written;
+  wire [15:0] done, fault;
+  wire [3:0] status [16];
+  wire [4:0] code [16];
+  wire [15:0] written;
 
   fgmt_case #(.CsP(Cf)) matched (done[0], fault[0], status[0], code[0], written[0]);
   fgmt_case #(.CsP(1.003 * Cf)) p_large (done[1], fault[1], status[1], code[1], written[1]);
@@ -83,6 +84,8 @@ module fgmt_tb;
   fgmt_case #(.CsP(1.0001 * Cf)) near_mid (done[12], fault[12], status[12], code[12], written[12]);
   fgmt_case #(.CsP(1.003 * Cf), .DriftRise(2.0e-9)) drift_rise (done[13], fault[13], status[13], code[13],
                                                                written[13]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(9093.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2093.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
 
   task automatic expect_trim(input int index, input string name, input int target);
     check(!fault[index] && status[index] == Ok && code[index] == target, {name, " trims to its code"});
@@ -116,6 +119,10 @@ module fgmt_tb;
       add_sample(index, offset + rate * index, count, sum_t, sum_y, sum_tt, sum_ty);
     fitted = fit_slope(count, sum_t, sum_y, sum_tt, sum_ty);
   endtask
+
+  function automatic real matched_p_large_error();
+    return p_large.tester.error_p;
+  endfunction
 
   initial begin
     // slope fit
@@ -187,6 +194,12 @@ module fgmt_tb;
     check(near(reading_value(20'd524288), 0.0, 0.0), "mid scale reads zero");
     check(near(reading_value(20'd0), -524288.0, 0.0), "bottom of scale reads negative");
 
+    // meter glitches
+    check(is_outlier(33000.0, 4000.0, 10700.0), "a reading three steps off the line is a glitch");
+    check(!is_outlier(33000.0, 14000.0, 10700.0), "a reading that does not stand out from the rest is kept");
+    check(!is_outlier(5000.0, 100.0, 10700.0), "a reading under half a step off is kept");
+    check(is_outlier(5000.0, 100.0, -9000.0), "half a step counts on a falling leg too");
+
     // first code
     first_code(3.2 * Lsb, 0.0, Lsb, status_value, code_value);
     check(status_value == Ok && code_value == 19, "side p large asks for a higher code");
@@ -244,6 +257,9 @@ module fgmt_tb;
     expect_refusal(11, "request for code -1", CodeRange);
     expect_trim(12, "near mid code", 16);
     expect_trim(13, "drift rising through the ramps", 19);
+    expect_trim(14, "a glitch on side n's Cf up leg", 19);
+    expect_trim(15, "a glitch on side p's Cs up leg", 19);
+    check(near(glitch_p.tester.error_p, matched_p_large_error(), 1e-6), "a glitch leaves e_p as it was");
     check(near(drift_rise.tester.error_p, 2.0 * 0.003 / 2.003, 2e-5) && near(drift_rise.tester.error_n_mid, 0.0, 2e-5),
           "drift rising through the ramps does not enter e");
 
