@@ -22,7 +22,7 @@ otherwise.
      - serious
      - Both sides carry identical trim arrays with side p tied to code 16, and a parked unit
        has both plates on its own x.
-     - ``trim.rejection_db`` at four corners over five seeds; ``caparray_lsb.fixed_diff_ff`` (``make blocks``) for the fixed capacitance at x_p and x_n. The common-mode step at forced codes 0, 16 and 31 is not built yet and is listed in ``signoff/pending``.
+     - ``trim.rejection_db`` at four corners over five seeds; ``caparray_lsb.fixed_diff_ff`` (``make blocks``) for the fixed capacitance at x_p and x_n. ``cm_step.fixed_diff_ff`` and ``cm_step.prediction_error_pct``, the common-mode step at forced codes 0, 16 and 31 at tt.
    * - DR-2
      - Reading the residual from a common-mode step gives (1 - k)ΔR - kΔP, not ΔR.
      - serious
@@ -43,7 +43,7 @@ otherwise.
      - Switches at vcmx and near 0.8 V have no overdrive at ss_cold and 1.62 V.
      - serious
      - Changed in the design: the summing nodes sit at vcmx = 0.55 V, so S2 and Tfol are low-threshold NMOS with a plain vdd gate, and S3, S4, Sf and the test switches are static low-threshold transmission gates. No gate outside th_bootsw is boosted.
-     - ``switches_ron`` at ss_cold (``make blocks``); func, settle and trim at ss_cold in the sign-off run. The slow-and-cold crossing run on the whole circuit is not run yet (``crossings`` in ``signoff/pending``).
+     - ``switches_ron`` at ss_cold (``make blocks``); func, settle and trim at ss_cold in the sign-off run. The blocks' shortest benches at the crossing corners are in ``crossings.rst``.
    * - DR-6
      - In hold, x and the CMFB control node touch only capacitors, so .op sets them by
        gmin and leakage.
@@ -63,7 +63,7 @@ otherwise.
      - moderate
      - The tester writes no code unless the slopes have the expected sign and magnitude,
        abs(e) is under 2 % and the code needs no clamping.
-     - the tester's testbench (zero slope, each sign swapped, a repeated reading, a NaN, codes -1 and 32, T2 held open on its charge-balance stand-in). The model trim with T2 held open waits for the model (``model_trim_t2_open`` in ``signoff/pending``).
+     - the tester's testbench (zero slope, each sign swapped, a repeated reading, a NaN, codes -1 and 32, T2 held open on its charge-balance stand-in). On the model, ``selfcheck.t2_open_written`` (row ``model_trim_t2_open``), with a stuck meter and a zero slope in ``selfcheck.failures``.
    * - DR-9
      - The CPU budget left out several runs.
      - moderate
@@ -101,7 +101,7 @@ by a bench whose row is not met yet.
      - serious
      - The model bench gives both the same fixed imbalance in Cs/Cf, Cp and the amplifier,
        for a rejection near 55 dB, and fails when either figure is near its floor.
-     - not built yet (``model`` in ``signoff/pending``)
+     - ``model.agreement_db`` at tt, with both rejections near 55 dB and their floors under 0.02 µV
    * - R2-3
      - Only th_bootsw was held to 1.98 V across its devices, while boosted drives elsewhere
        could stress their drivers.

@@ -83,6 +83,14 @@ the drawn cells into `build/layout/`, and `make layout-png` redraws their pictur
 `make schematics` types out the regular capacitor array again from `scripts/caparray_sizes.py`.
 Every other schematic is edited in xschem.
 
+The real-number model (`model/mudth_model.sv`, described in `doc/model.rst`) takes its parameters
+from block simulations that `scripts/model_params.py` runs at one corner. `make model-params` runs
+them at the four corners through the model's corner bench and keeps the parameter files in
+`build/model/`. `make model-records` then runs the records that are too long for CI on the model
+(the trim over 1000 mismatch draws a corner, SFDR from 4096 samples, and rejection against the code
+and the ripple frequency), and `make plots` draws the datasheet's figures from them. The plots need
+Matplotlib, which `.ci/run` does not install because CI draws no plot.
+
 The tools are ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest, and the
 SKY130 PDK at `$PDK_ROOT`. The picture of a layout needs KLayout's Python module. `.ci/run`
 installs pytest and NumPy where they are missing and fails when a tool is absent.
@@ -97,7 +105,8 @@ installs pytest and NumPy where they are missing and fails when a tool is absent
 | `benches/` | sign-off benches (plain ngspice decks) and their includes |
 | `benches/blocks/` | block benches with the plan's block budgets (`blocks.toml`) |
 | `tester/` | FGMT tester sequence in SystemVerilog and its tests |
-| `scripts/` | measurements (FFT, ripple DFT, ratio, noise, device stress) and generators |
+| `model/` | real-number model of the macro and its testbenches (trim, self-check, SFDR, ripple) |
+| `scripts/` | measurements (FFT, ripple DFT, ratio, noise, device stress, model parameters) and generators |
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, tester, layout, design review and design failures |
+| `doc/` | datasheet, model, tester, layout, design review and design failures |
