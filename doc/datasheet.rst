@@ -99,7 +99,7 @@ Operating conditions
    * - input
      - 1.6 Vpp differential around ``vcmi`` = 0.8 V
    * - references
-     - ``vcmi`` = ``vcmo`` = 0.8 V, ``vcmx`` = 0.55 V, each through at most 100 Ω
+     - ``vcmi`` = ``vcmo`` = 0.8 V, ``vcmx`` = 0.55 V, driven through 100 Ω on the benches
    * - bias
      - 10 µA into ``ibias``
    * - load
@@ -153,13 +153,15 @@ other equipment must keep its rules:
 
 The part is refused and no code is written when a corrected leg has the wrong sign or is more than
 30 % from its expected magnitude, when abs(e) reaches 2 % on either side, when the code would need
-clamping, or when the meter repeats a reading on a ramp. ``tester.rst`` lists the status codes.
+clamping, when the step measured between the two readings of side n is more than 50 % from the
+nominal step, or when the meter repeats a reading on a ramp. One reading of a leg that stands far off
+the leg's line is left out of its fit as a meter glitch. ``tester.rst`` lists the status codes.
 
 Results
 -------
 
 The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
-clone (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
+clone of commit 38db772 (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
 simulated. ``extracted core`` is the whole circuit in ngspice with th_bootsw and th_caparray from their
 extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, th_cmfb and th_bias
 from their schematics. ``model`` is the real-number model in Icarus with parameters from block

@@ -19,50 +19,61 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 09e186a), which runs
+The figures below come from one run of `.ci/run` on a clean clone (commit 38db772), which runs
 `signoff run` on every configuration in `signoff/`. In the whole circuit (`signoff/mudth.toml`)
 th_bootsw and th_caparray are simulated from their extracted layouts (Magic, capacitance only), and
-th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics. Each figure is the worst
-over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C), and the trim rows run five mismatch draws at each corner. The verdict is
-`SIGNOFF OPEN`: every item that fails stands in `signoff/pending`. The real-number model is not
-built yet, so no figure comes from it.
+th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics. Rows marked model come
+from the real-number model in Icarus, with parameters from block simulations of the same netlists at
+the same corner. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the trim rows run five mismatch draws at each
+corner. The verdict is `SIGNOFF OPEN`: the two items that fail stand in `signoff/pending`, each
+after three recorded attempts (`doc/failures.rst`). `doc/datasheet.rst` gives every row at every
+corner.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical, held error | at most 8 mV | 1.56 mV | tt | met |
-| function, held error | at most 8 mV | 3.55 mV | ss_hot | met |
-| power, bench bias included | at most 2.2 mW | 1.182 mW | tt | met |
-| settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | met |
-| sfdr, 2.42 MHz full scale | at least 66 dBc | 72.9 dBc | ss_hot | met |
-| residual_mismatch after trim | at most 0.1 % | 0.028 % on 19 of 20 runs | tt | open: the tester refused tt sample 5 |
-| mid_code_mismatch (reported) | none | 0.028 % on 19 of 20 runs | tt | stretch |
-| rejection after trim | at least 50 dB | 70.9 dB on 19 of 20 runs | ss_cold | open: the same run |
-| rejection_stretch | at least 60 dB | 70.9 dB on 19 of 20 runs | ss_cold | stretch |
-| noise in hold, 125 C (estimate) | at most 250 uV | 210 uV | ff_hot | met |
-| dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C, test mode | met |
-| cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | met |
-| startup | at most 5 us | 3.70 us | ss_cold | met |
-| model_agreement | at most 3 dB | none | | open: no model yet |
-| device_voltage (own row) | at most 1.98 V | 2.137 V | ff_hot | open |
-| trim_floor (own row) | at most 2.5 uV | 0.015 uV on 19 of 20 runs | ss_cold | open: the same run |
-| fgmt_error (own row) | within 0.03 % | 0.040 % | ss_cold | open after three attempts |
-| startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | met |
-| residual_side_p_high (own row) | at most 0.1 % | 0.034 % (code 28) | tt | met |
-| residual_side_p_low (own row) | at most 0.1 % | 0.042 % (code 3) | tt | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, held error | at most 8 mV | 1.56 mV | tt | extracted core | met |
+| function, held error | at most 8 mV | 3.55 mV | ss_hot | extracted core | met |
+| power, bench bias included | at most 2.2 mW | 1.182 mW | tt | extracted core | met |
+| settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | extracted core | met |
+| sfdr, 2.42 MHz full scale | at least 66 dBc | 72.9 dBc | ss_hot | extracted core | met |
+| residual_mismatch after trim | at most 0.1 % | 0.028 % | ff_hot | extracted core | met |
+| mid_code_mismatch (reported) | none | 0.028 % | ff_hot | extracted core | stretch |
+| rejection after trim | at least 50 dB | 70.9 dB | ss_cold | extracted core | met |
+| rejection_stretch | at least 60 dB | 70.9 dB | ss_cold | extracted core | stretch, met |
+| noise in hold, 125 C (estimate) | at most 250 uV | 210 uV | ff_hot | extracted core | met |
+| dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C | extracted core | met |
+| cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | extracted core | met |
+| startup | at most 5 us | 3.70 us | ss_cold | extracted core | met |
+| model_agreement | at most 3 dB | 0.67 dB (54.72 and 55.39 dB) | tt | model and extracted core | met |
+| device_voltage (own row) | at most 1.98 V | 2.137 V | ff_hot | extracted core | open after three attempts |
+| trim_floor (own row) | at most 2.5 uV | 0.015 uV | ss_cold | extracted core | met |
+| fgmt_error (own row) | within 0.03 % | 0.040 % | ss_cold | extracted core | open after three attempts |
+| startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | extracted core | met |
+| residual_side_p_high (own row) | at most 0.1 % | 0.034 % | tt | extracted core | met |
+| residual_side_p_low (own row) | at most 0.1 % | 0.042 % | tt | extracted core | met |
+| cm_step_forced_codes (own row) | at most 2 fF | 0.77 fF | tt | extracted core | met |
+| cm_gain_prediction (own row) | at most 0.03 % | 0.018 % | tt | extracted core | met |
+| trim_lsb, mean trim step (own row) | at most 0.1 % | 0.0945 % | ff_hot | model | met |
+| trim_dnl, step departure (own row) | at most 0.5 LSB | 0.24 LSB | ff_hot | model | met |
+| tester_self_check (own row) | at most 3 of 63 | 0 | one part | model | met |
+| model_trim_t2_open (own row) | 0 | 0 | one part | model | met |
+| tester_reset_run (own row) | 0 unknown bits | 0 | Icarus | logic | met |
 
 The two drawn cells are signed off alone on their extracted layouts, with zero DRC errors in the
 kit's KLayout deck and in Magic's rules and an LVS match. `signoff run signoff/th_bootsw.toml` reads
 an on-resistance of 41.3 ohm at ss_hot (at most 60 ohm). `signoff run signoff/th_caparray.toml` reads
 a trim step of 0.0907 % to 0.0930 % (0.09 % to 0.097 %) and 0.41 fF of difference in fixed capacitance
 between x_p and x_n (at most 2 fF). `doc/layout.rst` describes both cells, `doc/crossings.rst` the
-crossing corners (schematic), and `doc/blocks.rst` the block budgets (schematic). The planted faults
-`tests/faults/tail_width.patch` and `tests/faults/caparray_trim_via.patch` fail the settling row and
-LVS.
+crossing corners (schematic), `doc/blocks.rst` the block budgets (schematic), and `doc/model.rst`
+the model with its records. Four planted faults are caught: `tests/faults/tail_width.patch` fails
+settling, `tests/faults/caparray_trim_via.patch` fails LVS of th_caparray,
+`tests/faults/trim_step_width.patch` fails trim_lsb on the model, and
+`tests/faults/tester_code_sign.patch` fails tester_self_check.
 
-The whole of `.ci/run` took 32.3 minutes on 8 cores and 226 minutes of processor time (user and
-system), over the budget of 200 minutes. The 22 trim runs take about 143 of those minutes, at about
-6.5 minutes each while eight benches share the cores.
+The whole of `.ci/run` took 39.0 minutes on 8 cores and 260 minutes of processor time (user and
+system), over the budget of 200 minutes. The 23 transistor trim runs (20 sign-off draws, the two
+far-code runs and the model agreement's) take about 150 of those minutes.
 
 ## Use
 
