@@ -41,27 +41,16 @@ def run(command, log, cwd):
         return handle.read()
 
 
-def printed_figures(text):
-    """name = number lines of a log; a name printed twice keeps its last value."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return found
+# every figure that model/trim_tb.sv prints
+TRIM_FIGURES = ["model_done", "model_fault", "model_status", "model_code", "model_ratio_p", "model_ratio_n"] + [
+    f"model_ratio_n_at_{code}" for code in range(CODES)]
 
 
-def require(figures, name, where):
-    if name not in figures:
-        raise BenchError(f"{where} printed no {name}")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: {name} is {value}")
-    return value
+def trim_figures_of(text, where):
+    try:
+        return model_params.parse_values(text, TRIM_FIGURES)
+    except model_params.ModelError as error:
+        raise BenchError(f"{where}: {error}")
 
 
 # netlists
@@ -136,13 +125,17 @@ def model_run(work, parameters, defines, name):
     samples = os.path.join(work, f"{name}_samples.txt")
     text = run(["vvp", "-n", binary, f"+model_params={parameters}", f"+samples={samples}"],
                os.path.join(work, f"{name}.log"), work)
-    return printed_figures(text), samples, text
+    return trim_figures_of(text, os.path.join(work, f"{name}.log")), samples, text
 
 
 def code_steps(figures, where):
     """Largest and least change of Cs_n/Cf_n between adjacent codes in percent of the ratio at code 0, the
     largest departure of a step from the mean step in mean steps, and the mean step."""
-    ratios = [require(figures, f"model_ratio_n_at_{code}", where) for code in range(CODES)]
+    names = [f"model_ratio_n_at_{code}" for code in range(CODES)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    ratios = [figures[name] for name in names]
     steps = [100.0 * (later - earlier) / ratios[0] for earlier, later in zip(ratios, ratios[1:])]
     mean = 100.0 * (ratios[-1] - ratios[0]) / ratios[0] / (CODES - 1)
     if not mean > 0.0:
@@ -176,7 +169,7 @@ def corner_bench(header, netlist, folder):
     where = "the model's trim"
     largest, least, nonlinearity, mean = code_steps(figures, where)
     result = {
-        "status": require(figures, "model_status", where),
+        "status": figures["model_status"],
         "step_max_pct": largest,
         "step_min_pct": least,
         "dnl_lsb": nonlinearity,
@@ -184,9 +177,9 @@ def corner_bench(header, netlist, folder):
     }
     # a refused part keeps mid code and has no residual to report
     if result["status"] == 0:
-        result["code"] = require(figures, "model_code", where)
-        result["residual_pct"] = abs(100.0 * (require(figures, "model_ratio_p", where)
-                                              - require(figures, "model_ratio_n", where)))
+        result["code"] = figures["model_code"]
+        result["residual_pct"] = abs(100.0 * (figures["model_ratio_p"]
+                                              - figures["model_ratio_n"]))
     return result
 
 
@@ -195,7 +188,7 @@ def agreement_bench(header, netlist, folder):
     params = parameters(header, cells, os.path.join(folder, "model_params.txt"))
 
     model, samples, _ = model_run(os.path.join(folder, "model"), params, {"CsScaleP": CS_P_SCALE}, "trim")
-    if require(model, "model_fault", "the model's trim") != 0:
+    if model["model_fault"] != 0:
         raise BenchError(f"the tester refused the model, status {model.get('model_status')}")
     model_ripple = ripple(samples)
     check_floor(model_ripple, "model")
@@ -218,7 +211,7 @@ def agreement_bench(header, netlist, folder):
         "transistor_ripple_uv": transistors["ripple_uv"],
         "model_floor_uv": model_ripple["floor_uv"],
         "transistor_floor_uv": transistors["floor_uv"],
-        "model_code": require(model, "model_code", "the model's trim"),
+        "model_code": model["model_code"],
         "transistor_residual_pct": transistors["residual_pct"],
     }
 
@@ -236,6 +229,7 @@ def main(argv=None):
                   file=sys.stderr)
             return 2
     folder = os.path.abspath(args.folder)
+    os.makedirs(folder, exist_ok=True)
     try:
         if args.bench == "corner":
             result = corner_bench(os.path.abspath(args.header), os.path.abspath(args.netlist), folder)

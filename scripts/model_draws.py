@@ -96,12 +96,6 @@ def write_parameters(path, values, comments, note):
             handle.write(f"{name} = {value:.9e}\n")
 
 
-def residual_pct(figures):
-    ratio_p = model_bench.require(figures, "model_ratio_p", "the model's trim")
-    ratio_n = model_bench.require(figures, "model_ratio_n", "the model's trim")
-    return 100.0 * (ratio_p - ratio_n)
-
-
 def summary(rows):
     trimmed = [row for row in rows if row["status"] == 0]
     residuals = [row["residual_pct"] for row in trimmed]
@@ -152,16 +146,15 @@ def main(argv=None):
             result = subprocess.run(["vvp", "-n", binary, f"+model_params={path}"], capture_output=True, text=True)
             if result.returncode != 0:
                 raise DrawError(f"{path}: vvp failed: {result.stdout[-300:]}")
-            figures = model_bench.printed_figures(result.stdout)
-            status = int(model_bench.require(figures, "model_status", path))
-            mid = 100.0 * (model_bench.require(figures, "model_ratio_p", path)
-                           - model_bench.require(figures, "model_ratio_n_at_16", path))
+            figures = model_bench.trim_figures_of(result.stdout, path)
+            status = int(figures["model_status"])
             return {
                 "draw": os.path.basename(path),
                 "status": status,
-                "code": int(model_bench.require(figures, "model_code", path)),
-                "residual_pct": residual_pct(figures) if status == 0 else float("nan"),
-                "mid_code_pct": mid,
+                "code": int(figures["model_code"]),
+                "residual_pct": 100.0 * (figures["model_ratio_p"] - figures["model_ratio_n"]) if status == 0
+                else float("nan"),
+                "mid_code_pct": 100.0 * (figures["model_ratio_p"] - figures["model_ratio_n_at_16"]),
             }
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -158,7 +158,7 @@ def cs_n(caps, code):
 # ngspice output
 
 def parse_values(text, names):
-    """{name: value} of the 'name = number' lines that ngspice printed; every name must be there."""
+    """{name: value} of the 'name = number' lines of a simulator's log; every name must be there, once."""
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)
@@ -168,9 +168,9 @@ def parse_values(text, names):
     for name in names:
         printed = found.get(name.lower())
         if not printed:
-            raise ModelError(f"ngspice printed no value of {name}")
+            raise ModelError(f"the log holds no value of {name}")
         if len(printed) != 1:
-            raise ModelError(f"ngspice printed {name} as {sorted(printed)}")
+            raise ModelError(f"the log gives {name} as {sorted(printed)}")
         (text_value,) = printed
         try:
             value = float(text_value)

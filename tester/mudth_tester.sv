@@ -100,10 +100,8 @@ module mudth_tester #(
       end
       previous = reading;
     end
-    leg_slope(-1, slope);
-
     // refit once without a glitch
-    worst_reading(slope, index);
+    fit_leg(slope, index);
     if (index >= 0) begin
       dropped = dropped + 1;
       if (Trace)
@@ -123,13 +121,14 @@ module mudth_tester #(
     slope = fit_slope(count, sum_t, sum_y, sum_tt, sum_ty);
   endtask
 
-  // the reading that stands out from the leg's line as a glitch, or -1
-  task automatic worst_reading(input real slope, output int worst);
+  // slope of the whole leg, and the reading that stands out from its line as a glitch, or -1
+  task automatic fit_leg(output real slope, output int worst);
     int count;
     real sum_t, sum_y, sum_tt, sum_ty, intercept, distance, largest, second;
     clear_fit(count, sum_t, sum_y, sum_tt, sum_ty);
     for (int index = SkipSteps; index < RampSteps; index++)
       add_sample(index, leg[index], count, sum_t, sum_y, sum_tt, sum_ty);
+    slope = fit_slope(count, sum_t, sum_y, sum_tt, sum_ty);
     intercept = fit_intercept(count, sum_t, sum_y, sum_tt, sum_ty);
     worst = -1;
     largest = 0.0;
@@ -290,6 +289,7 @@ module mudth_tester #(
     fault = 1'b0;
     status_pins = 4'd0;
     dac = '0;
+    dropped = 0;
   endtask
 
   // Every time of the sequence counts from origin, the start of the run or the fall of restart. A fall at a

@@ -7,17 +7,28 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_bench  # noqa: E402
 
 
-def test_printed_figures_reads_name_value_lines():
-    text = "fgmt_code = 19\nnoise line\nmodel_ratio_p = 1.0028e+00\nmodel_code = 19\n"
-    figures = model_bench.printed_figures(text)
-    assert figures == {"fgmt_code": 19.0, "model_ratio_p": 1.0028, "model_code": 19.0}
+def trim_log(**changes):
+    values = {name: 1.0 for name in model_bench.TRIM_FIGURES}
+    values.update(model_code=19, model_ratio_p=1.0028)
+    values.update(changes)
+    return "fgmt_code = 19\nnoise line\n" + "".join(f"{name} = {value}\n" for name, value in values.items())
 
 
-def test_require_fails_on_missing_and_not_finite():
+def test_trim_figures_reads_every_printed_figure():
+    figures = model_bench.trim_figures_of(trim_log(), "run")
+    assert figures["model_code"] == 19.0
+    assert figures["model_ratio_p"] == 1.0028
+    assert "fgmt_code" not in figures
+
+
+def test_trim_figures_fail_on_missing_garbled_or_twice_printed():
+    text = trim_log()
     with pytest.raises(model_bench.BenchError):
-        model_bench.require({}, "model_code", "run")
+        model_bench.trim_figures_of(text.replace("model_code = 19\n", ""), "run")
     with pytest.raises(model_bench.BenchError):
-        model_bench.require({"model_code": float("nan")}, "model_code", "run")
+        model_bench.trim_figures_of(trim_log(model_code="nan"), "run")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trim_figures_of(text + "model_code = 18\n", "run")
 
 
 def ratios_with_steps(steps):
