@@ -99,8 +99,9 @@ Parameters at the corners
 -------------------------
 
 ``make model-params`` runs the corner bench of the model (``signoff sim signoff/mudth.toml
-model_trim``) at the four corners and keeps each corner's parameter file in ``build/model``. The
-main figures read:
+model_trim``) at the four corners and keeps each corner's parameter file in ``build/model``. Its
+block simulations take th_caparray and th_bootsw from their extracted layouts and the other cells
+from their schematics. The main figures of the run recorded here read:
 
 .. list-table::
    :header-rows: 1
