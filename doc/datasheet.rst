@@ -161,7 +161,7 @@ Results
 -------
 
 The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
-clone of commit 38db772 (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
+clone of commit bbc4eaa (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
 simulated. ``extracted core`` is the whole circuit in ngspice with th_bootsw and th_caparray from their
 extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, th_cmfb and th_bias
 from their schematics. ``model`` is the real-number model in Icarus with parameters from block

@@ -185,7 +185,7 @@ floor that the same run reads over a ripple-free window.
      - 3e-27 µV
 
 ``model.agreement_db`` reads 0.67 dB against the limit of 3 dB, in ``signoff sim signoff/mudth.toml model
---corner tt`` and in the CI run of commit 38db772 alike. A first trial with a 6.1 fF MIM read
+--corner tt`` and in the CI run of commit bbc4eaa alike. A first trial with a 6.1 fF MIM read
 57.7 dB on the transistors; the larger MIM brings the rejection near 55 dB. Most of the rejected
 ripple is the k·ΔP term of the added MIM, 8.4 fF·k/Cf·25 mV = 45 µV with k = 0.44. The amplifier's
 imbalance adds about 2 µV through its supply rejection (3.5e-5 referred to its input, times the noise
@@ -252,7 +252,7 @@ SFDR from 4096 held samples of a 2.401 MHz full-scale tone (bin 1967) at code 16
 ``scripts/sfdr.py``: 80.7 dBc at tt, 85.4 dBc at ss_cold, 73.4 dBc at ss_hot and 74.5 dBc at ff_hot.
 The largest spur is the third harmonic folded to 2.2 MHz, which comes from the on-resistance of
 th_bootsw changing with the input. The 64-sample transistor bench ``sfdr`` read 79.7, 83.6, 72.9 and
-73.5 dBc at the same corners in the CI run of commit 38db772.
+73.5 dBc at the same corners in the CI run of commit bbc4eaa.
 
 Rejection against the code and the ripple frequency (``scripts/model_sweeps.py``), side p's Cs 0.28
 % large and nothing else unmatched: the best code is 19 at every corner, with 80.0 to 80.9 dB, and

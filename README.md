@@ -19,7 +19,7 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 38db772), which runs
+The figures below come from one run of `.ci/run` on a clean clone (commit bbc4eaa), which runs
 `signoff run` on every configuration in `signoff/`. In the whole circuit (`signoff/mudth.toml`)
 th_bootsw and th_caparray are simulated from their extracted layouts (Magic, capacitance only), and
 th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics. Rows marked model come
@@ -71,8 +71,10 @@ settling, `tests/faults/caparray_trim_via.patch` fails LVS of th_caparray,
 `tests/faults/trim_step_width.patch` fails trim_lsb on the model, and
 `tests/faults/tester_code_sign.patch` fails tester_self_check.
 
-The whole of `.ci/run` took 39.0 minutes on 8 cores and 260 minutes of processor time (user and
-system), over the budget of 200 minutes. The 23 transistor trim runs (20 sign-off draws, the two
+The whole of `.ci/run` took 43.8 minutes on 8 cores and 296 minutes of processor time (user and
+system), over the budget of 200 minutes. The same figures came from a run of the commit before it
+(38db772) in 39.0 minutes and 260 processor-minutes. The two commits differ in the model's scripts
+and the tester's fit only, and why the second run took longer was not looked into. The 23 transistor trim runs (20 sign-off draws, the two
 far-code runs and the model agreement's) take about 150 of those minutes.
 
 ## Use
