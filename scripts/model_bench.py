@@ -48,9 +48,13 @@ TRIM_FIGURES = ["model_done", "model_fault", "model_status", "model_code", "mode
 
 def trim_figures_of(text, where):
     try:
-        return model_params.parse_values(text, TRIM_FIGURES)
+        figures = model_params.parse_values(text, TRIM_FIGURES)
     except model_params.ModelError as error:
         raise BenchError(f"{where}: {error}")
+    # an unfinished tester still drives status 0 and mid code, so its status means nothing
+    if figures["model_done"] != 1:
+        raise BenchError(f"{where}: the tester had not finished its sequence (model_done = {figures['model_done']:g})")
+    return figures
 
 
 # netlists

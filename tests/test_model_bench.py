@@ -31,6 +31,16 @@ def test_trim_figures_fail_on_missing_garbled_or_twice_printed():
         model_bench.trim_figures_of(text + "model_code = 18\n", "run")
 
 
+def test_an_unfinished_trim_fails():
+    unfinished = trim_log(model_done=0, model_fault=0, model_status=0, model_code=16)
+    with pytest.raises(model_bench.BenchError, match="model_done"):
+        model_bench.trim_figures_of(unfinished, "run")
+    with pytest.raises(model_bench.BenchError, match="model_done"):
+        model_bench.trim_figures_of(unfinished.replace("model_done = 0\n", ""), "run")
+    finished = model_bench.trim_figures_of(trim_log(model_done=1, model_status=0, model_code=16), "run")
+    assert finished["model_status"] == 0.0
+
+
 def ratios_with_steps(steps):
     ratios = [1.0]
     for step in steps:
@@ -65,6 +75,28 @@ def test_equal_steps_have_no_nonlinearity_and_a_short_step_has():
     steps[1] = 0.0935 * 2
     _, _, nonlinearity, _ = model_bench.code_steps(ratios_with_steps(steps), "run")
     assert nonlinearity > 0.9
+
+
+@pytest.mark.parametrize("where", [0, 15, 30])
+def test_one_short_step_alone(where):
+    # 0.6 of a step short: the mean falls to 30.4/31 of a step and the short step sits 18/30.4 below it
+    steps = [0.0935] * 31
+    steps[where] = 0.0935 * 0.4
+    _, least, nonlinearity, mean = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert mean == pytest.approx(0.0935 * 30.4 / 31, rel=1e-9)
+    assert least == pytest.approx(0.0935 * 0.4, rel=1e-9)
+    assert nonlinearity == pytest.approx(18 / 30.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [0, 15, 30])
+def test_one_long_step_alone(where):
+    # 0.6 of a step long: the mean rises to 31.6/31 of a step and the long step sits 18/31.6 above it
+    steps = [0.0935] * 31
+    steps[where] = 0.0935 * 1.6
+    largest, _, nonlinearity, mean = model_bench.code_steps(ratios_with_steps(steps), "run")
+    assert mean == pytest.approx(0.0935 * 31.6 / 31, rel=1e-9)
+    assert largest == pytest.approx(0.0935 * 1.6, rel=1e-9)
+    assert nonlinearity == pytest.approx(18 / 31.6, rel=1e-6)
 
 
 def test_code_steps_needs_every_code():
