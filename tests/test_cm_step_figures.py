@@ -70,6 +70,24 @@ def test_worst_code_is_taken_in_either_order():
         assert result["prediction_error_pct"] == pytest.approx(3e-3, rel=1e-3)
 
 
+@pytest.mark.parametrize("worst", cm_step_figures.CODES)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_worst_fixed_difference_in_any_code_and_sign(worst, sign):
+    # 3 fF at one code against 2 fF of the other sign and 1 fF of the same sign at the others
+    cap_values = values()
+    k = 0.47
+    others = [code for code in cm_step_figures.CODES if code != worst]
+    fixed = {worst: 3e-15 * sign, others[0]: -2e-15 * sign, others[1]: 1e-15 * sign}
+    gains = {}
+    for code in cm_step_figures.CODES:
+        _, cf = ratio_from_caps.side_caps(cap_values, "n", code)
+        gains[code] = (1 - k) * ratio_from_caps.ratio_mismatch(cap_values, code)[2] / 100 - k * fixed[code] / cf
+    result = cm_step_figures.figures(samples(gains, k), cap_values, STEP)
+    for code in cm_step_figures.CODES:
+        assert result[f"fixed_diff_ff_code{code}"] == pytest.approx(fixed[code] * 1e15, rel=1e-6)
+    assert result["fixed_diff_ff"] == pytest.approx(3.0, rel=1e-6)
+
+
 def test_missing_or_garbled_samples_fail(tmp_path):
     cap_values = values()
     rows = samples({code: 0.0 for code in cm_step_figures.CODES})
