@@ -2,8 +2,8 @@
 """SFDR of a coherently sampled tone from a file of held samples.
 
 Each line of the input holds a sample time and a value. The record must hold
-exactly the expected number of samples, and the tone must sit on one bin, so no
-window is applied.
+exactly the expected number of samples, one sample period apart, and the tone must
+sit on one bin, so no window is applied.
 """
 import argparse
 import math
@@ -13,12 +13,19 @@ import sys
 import numpy as np
 
 
+PERIOD = 200e-9
+# ngspice echoes six digits, so a time can be 0.05 ns off
+PERIOD_TOLERANCE = 0.01
+
+
 class RecordError(Exception):
     pass
 
 
-def read_samples(path, count):
-    values = []
+def read_samples(path, count, period=PERIOD):
+    if not period > 0.0:
+        raise RecordError(f"sample period {period} s")
+    times, values = [], []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
@@ -29,11 +36,15 @@ def read_samples(path, count):
                     raise RecordError(f"{path}:{number}: expected 'time value'")
                 try:
                     value = float(fields[1])
-                    float(fields[0])
+                    time = float(fields[0])
                 except ValueError:
                     raise RecordError(f"{path}:{number}: not a number")
-                if not math.isfinite(value):
-                    raise RecordError(f"{path}:{number}: value is not finite")
+                if not (math.isfinite(value) and math.isfinite(time)):
+                    raise RecordError(f"{path}:{number}: not finite")
+                if times and abs(time - times[-1] - period) > PERIOD_TOLERANCE * period:
+                    raise RecordError(f"{path}:{number}: {time:.6g} s follows {times[-1]:.6g} s, "
+                                      f"not one period of {period:.6g} s later")
+                times.append(time)
                 values.append(value)
     except OSError as error:
         raise RecordError(str(error))
@@ -62,10 +73,11 @@ def main(argv=None):
     parser.add_argument("samples", nargs="?", help="file of 'time value' lines")
     parser.add_argument("--count", type=int, default=64)
     parser.add_argument("--bin", type=int, default=31)
+    parser.add_argument("--period", type=float, default=PERIOD, help="sample period, s")
     args = parser.parse_args(argv)
     path = args.samples or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "held_samples.txt")
     try:
-        result = sfdr_dbc(read_samples(path, args.count), args.bin)
+        result = sfdr_dbc(read_samples(path, args.count, args.period), args.bin)
     except RecordError as error:
         print(f"sfdr: {error}", file=sys.stderr)
         return 1

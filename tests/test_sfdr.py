@@ -71,6 +71,44 @@ def test_garbled_line_fails(tmp_path):
     assert sfdr.main([path]) == 1
 
 
+def timed_record(path, times, values):
+    with open(path, "w") as handle:
+        for time, value in zip(times, values):
+            handle.write(f"{time:.6e} {value:.9e}\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("times", [
+    np.arange(COUNT)[::-1] * 200e-9,
+    np.zeros(COUNT),
+    np.arange(COUNT) * 100e-9,
+    np.arange(COUNT) * 400e-9,
+    np.concatenate([np.arange(32), np.arange(33, COUNT + 1)]) * 200e-9,
+    np.concatenate([np.arange(32), [31], np.arange(32, COUNT - 1)]) * 200e-9,
+], ids=["backward", "all zero", "half period", "double period", "skipped sample", "repeated time"])
+def test_times_off_the_sample_grid_fail(tmp_path, times):
+    values = tone(CARRIER, 0.8) + tone(29, 0.8 * 10 ** (-75 / 20))
+    path = timed_record(tmp_path / "s.txt", times, values)
+    with pytest.raises(sfdr.RecordError):
+        sfdr.read_samples(path, COUNT)
+    assert sfdr.main([path]) == 1
+
+
+def test_times_as_ngspice_echoes_them(tmp_path):
+    # six digits, 90 ns after each hold edge, from sample 8 on
+    times = [float(f"{95.25e-9 + k * 200e-9 + 90e-9:.5e}") for k in range(8, 8 + COUNT)]
+    values = tone(CARRIER, 0.8) + tone(29, 0.8 * 10 ** (-75 / 20))
+    path = timed_record(tmp_path / "s.txt", times, values)
+    assert sfdr.sfdr_dbc(sfdr.read_samples(path, COUNT), CARRIER) == pytest.approx(75.0, abs=0.1)
+
+
+def test_other_sample_period(tmp_path):
+    values = tone(CARRIER, 0.8) + tone(29, 0.8 * 10 ** (-75 / 20))
+    path = timed_record(tmp_path / "s.txt", np.arange(COUNT) * 1e-6, values)
+    assert sfdr.main([path]) == 1
+    assert sfdr.main([path, "--period", "1e-6"]) == 0
+
+
 def test_main_prints_figure(tmp_path, capsys):
     values = tone(CARRIER, 0.8) + tone(29, 0.8 * 10 ** (-75 / 20))
     assert sfdr.main([record(tmp_path / "s.txt", values)]) == 0
