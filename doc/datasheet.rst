@@ -167,7 +167,10 @@ extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, 
 from their schematics. ``model`` is the real-number model in Icarus with parameters from block
 simulations at the same corner, on the same netlists. The trim rows run five mismatch draws at each
 corner, and the phase margins are taken at -40, 27 and 125 C at each corner. The table is typed out by
-``scripts/results_table.py`` from the run's folder.
+``scripts/results_table.py`` from the run's folder. A cell reads not run at a corner where
+``signoff/mudth.toml`` does not run its row. A row listed in ``signoff/pending`` says pending in its
+note, and so does each of its cells that has no value. Any other cell without a value stops the script
+with an error, as does a printed figure that is not a number.
 
 .. include:: results.rst
 

@@ -3,12 +3,15 @@
 signoff/mudth.toml: its values.csv, and the post logs of the runs of rows that it left without a value."""
 import argparse
 import csv
+import fnmatch
 import glob
 import math
 import os
 import re
 import sys
+import tomllib
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CORE = "extracted core"
 
@@ -78,8 +81,39 @@ def read_values(path):
     return table
 
 
-def run_values(folder, figure):
-    """{corner: [values]} and the runs without one, from the logs of a bench's runs."""
+def row_corners(config):
+    """{row: corners it is run at} from a signoff configuration and the files it includes."""
+    specs, corners, paths = [], [], [config]
+    try:
+        while paths:
+            with open(paths.pop(), "rb") as handle:
+                data = tomllib.load(handle)
+            included = data.get("include", [])
+            paths += [os.path.join(ROOT, path) for path in ([included] if isinstance(included, str) else included)]
+            specs += data.get("spec", [])
+            corners += [corner["name"] for corner in data.get("corner", [])]
+        return {spec["name"]: tuple(spec.get("corners", corners)) for spec in specs}
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise TableError(f"{config}: {error}")
+
+
+def pending_rows(path, name):
+    """Patterns of the rows of configuration name that stand in signoff's pending list."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TableError(str(error))
+    patterns = []
+    for line in lines:
+        key = line.split()[0].split(":") if line.strip() else []
+        if len(key) >= 2 and key[1] == "spec" and fnmatch.fnmatchcase(name, key[0]):
+            patterns.append(key[2] if len(key) > 2 else "*")
+    return patterns
+
+
+def run_values(folder, figure, sense):
+    """{corner: [worst value of each run]} and the runs without one, from the logs of a bench's runs."""
     bench, name = figure.split(".")
     found, missing = {}, []
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
@@ -91,15 +125,26 @@ def run_values(folder, figure):
             continue
         value = None
         for log in ("post.log", "run.log", "command.log"):
-            try:
-                with open(os.path.join(run, log)) as handle:
-                    for line in handle:
-                        match = pattern.match(line)
-                        if match:
-                            value = float(match.group(1))
-            except (OSError, ValueError):
+            path = os.path.join(run, log)
+            if not os.path.exists(path):
                 continue
-        if value is None or not math.isfinite(value):
+            try:
+                with open(path) as handle:
+                    lines = handle.readlines()
+            except OSError as error:
+                raise TableError(str(error))
+            for number, line in enumerate(lines, 1):
+                match = pattern.match(line)
+                if not match:
+                    continue
+                try:
+                    printed = float(match.group(1))
+                except ValueError:
+                    printed = math.nan
+                if not math.isfinite(printed):
+                    raise TableError(f"{path}:{number}: {name} = {match.group(1)} is not a number")
+                value = printed if value is None else worse(value, printed, sense)
+        if value is None:
             missing.append(os.path.basename(run))
         else:
             found.setdefault(corner, []).append(value)
@@ -108,23 +153,41 @@ def run_values(folder, figure):
 
 def cell(values, sense):
     if not values:
-        return ""
+        raise TableError("a cell without a value")
     worst = values[0]
     for value in values[1:]:
         worst = worse(worst, value, sense)
     return f"{worst:.4g}"
 
 
-def table(folder):
+def table(folder, run_at, pending=()):
+    """Rows of the table. A corner that a row is not run at reads "not run", and one without a value fails
+    unless the row is pending, where it reads "pending"."""
     values = read_values(os.path.join(folder, "spec", "values.csv"))
     rows = []
     for row, figure, limit, sense, source in ROWS:
+        if row not in run_at or not set(run_at[row]) <= set(CORNERS):
+            raise TableError(f"{row} is no row of the configuration, or is run outside {', '.join(CORNERS)}")
         per_corner = values.get(row)
         missing = []
         if not per_corner:
-            per_corner, missing = run_values(folder, figure)
-        cells = [cell(per_corner.get(corner, []), sense) for corner in CORNERS]
-        note = f"no value on {', '.join(missing)}" if missing else ""
+            per_corner, missing = run_values(folder, figure, sense)
+            missing = [run for run in missing if run.startswith(run_at[row])]
+        is_pending = any(fnmatch.fnmatchcase(row, pattern) for pattern in pending)
+        cells = []
+        for corner in CORNERS:
+            if corner not in run_at[row]:
+                cells.append("not run")
+            elif per_corner.get(corner):
+                cells.append(cell(per_corner[corner], sense))
+            else:
+                cells.append("pending")
+                missing.append(corner)
+        if missing and not is_pending:
+            raise TableError(f"{row} has no value on {', '.join(missing)}")
+        note = ""
+        if is_pending:
+            note = f"pending, no value on {', '.join(missing)}" if missing else "pending"
         rows.append([row, limit] + cells + [source, note])
     return rows
 
@@ -143,9 +206,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="build/signoff/mudth of a signoff run")
     parser.add_argument("--out", help="write the table here")
+    parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "mudth.toml"))
+    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     args = parser.parse_args(argv)
+    name = os.path.splitext(os.path.basename(args.config))[0]
     try:
-        text = rst(table(args.folder))
+        text = rst(table(args.folder, row_corners(args.config), pending_rows(args.pending, name)))
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
