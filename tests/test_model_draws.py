@@ -77,3 +77,22 @@ def test_read_parameters_fails_on_garbled_or_missing(tmp_path):
     path.write_text("cs_p = 2e-12\n")
     with pytest.raises(model_draws.DrawError):
         model_draws.read_parameters(str(path))
+
+
+def draw_log(done):
+    values = {name: 1.0 for name in model_draws.model_bench.TRIM_FIGURES}
+    values.update(model_done=done, model_fault=0, model_status=0, model_code=16)
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("done, exit_code", [(1, 0), (0, 1)])
+def test_a_draw_whose_tester_never_finished_fails(tmp_path, monkeypatch, done, exit_code):
+    class Finished:
+        returncode = 0
+        stdout = draw_log(done)
+
+    monkeypatch.setattr(model_draws.model_bench, "run", lambda *args: "")
+    monkeypatch.setattr(model_draws.subprocess, "run", lambda *args, **kwargs: Finished())
+    params = os.path.join(os.path.dirname(__file__), "cases", "model_params_typical.txt")
+    argv = ["--params", params, "--cap", "typical", "--draws", "2", "--jobs", "1", "--out", str(tmp_path)]
+    assert model_draws.main(argv) == exit_code
