@@ -189,3 +189,49 @@ both draws:
      - 0.002
 
 x sat between 0.5456 V and 0.5464 V at the start of every FGMT measurement.
+
+Device stress at ss_cold with 1.98 V
+------------------------------------
+
+The stress bench of the whole circuit was run once at the slow and cold corner with the high supply,
+by hand and outside ``make crossings``, on the schematic of th_clkgen with the clamps on the T3 gating
+NANDs (th_bootsw and th_caparray from their extracted layouts)::
+
+   signoff sim signoff/mudth.toml stress --corner ss_cold --at vdd=1.98
+
+It reads ``max_device_v`` = 2.294 V. The row ``device_voltage`` holds 1.98 V at ff_hot only, where
+the same schematics read 2.0715 V. The worst devices are the output-side PMOS of the T2 and T1 NOR
+gates of the test gating in th_clkgen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Voltage
+     - Time
+     - Nodes
+   * - ``xclk.xmpt2p_b``
+     - 2.2940 V drain-source
+     - 1601.1 ns
+     - ``p_t2p`` at 2.294 V, ``t2_p`` at 0 V
+   * - ``xclk.xmpt1p_b``
+     - 2.1272 V drain-source
+     - 1900.7 ns
+     - ``p_t1p`` at 2.126 V, ``t1_p`` at 0 V
+   * - ``xclk.xmpt1n_b``
+     - 2.1269 V drain-source
+     - 1300.7 ns
+     - ``p_t1n`` at 2.126 V, ``t1_n`` at 0 V
+   * - ``xclk.xmnholdgate``
+     - 2.1060 V gate-source
+     - 496.8 ns
+     - ``hold_gate_b`` at 2.106 V, ``hold`` rising through 1.10 V
+
+At 1600 ns ``test_sel`` falls while ``test_side`` rises, so ``sel_b`` and ``under_p_b`` rise
+together and turn off both PMOS of the T2 stack of side p. The node ``p_t2p`` between them rose from
+1.981 V at 1600.28 ns to 2.210 V at 1600.57 ns, while ``t2_p`` was pulled to 0 V by 1600.70 ns, and
+reached 2.294 V at 1601.1 ns. It still sat at 2.293 V at 1602.4 ns. On the rising ``test_sel`` edge
+at 1300 ns ``p_t1n`` rose from 2.006 V at 1300.22 ns to 2.126 V at 1300.56 ns with ``under_n_b`` at
+1.98 V, so the lower PMOS of that stack was already off, and ``p_t1p`` read the same levels at
+1900 ns. The T3 gating devices read at most 2.0605 V (``xclk.xmnt3p_a`` at 1000.4 ns), and no other
+device reaches 2.11 V.
