@@ -111,11 +111,11 @@ Trim
 With code c, Cs_n = 0.985·Cf0 + c·LSB. Each bit is the difference of two rectangular units of the
 main unit's length, so the LSB stays between 0.092 % and 0.095 % of Cf at every capacitance corner
 (``caparray_lsb`` block bench, schematic). On the extracted array the mean step over the code range is
-0.0925 % to 0.0945 % and no step departs from the mean by more than 0.24 of it (``trim_lsb`` and
-``trim_dnl``, model on the extracted array). Bit 0 is the short one (1.54 fF at tt against 1.9 fF for
-a step of the other bits), because of the wiring extracted at its units, so the steps on either side
-of a carry out of bit 0 read 0.075 % and 0.113 % of Cf. ``signoff run signoff/th_caparray.toml``
-reads 0.0907 % to 0.0930 % for the step that it measures.
+0.0930 % to 0.0952 % and no step departs from the mean by more than 0.20 of it (``trim_lsb`` and
+``trim_dnl``, model on the extracted array, ``signoff sim signoff/mudth.toml model_trim`` at tt,
+ss_cold, ss_hot and ff_hot). Bit 0 adds 1.892 fF at tt against 1.894 fF for a step of the other bits,
+and the shortest step is the carry from code 15 to 16. ``signoff run signoff/th_caparray.toml``
+reads 0.0912 % to 0.0936 % for the step that it measures.
 
 The trim code is static. It must be driven from a register on the macro's own ``vdd``, because the
 trim gates couple that supply into x, and a code driven from another supply would add its ripple.

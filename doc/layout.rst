@@ -169,6 +169,8 @@ across one row pitch. The FGMT measures and trims this with the rest of the rati
 The bottom plates are metal 3. Between the rows, each channel carries an f track below and a bp track
 above, and every Cs unit reaches the bp track under it while every Cf unit reaches the f track above
 it. The bp tracks join on a spine at the outer edge and the f tracks on a spine at the centre line.
+The bp spine stops at the lowest bp track and reaches the trim row's level on metal 2 under the
+dummy column, because a metal 3 spine beside the trim row would face the first trim plate alone.
 The top plates are metal 4, joined by a strap over each column, a strap over the trim row and a bus
 along the top, which leaves the array at the outer edge toward the switch bank. Each signal unit takes
 its top plate through a contact strip down its middle (1 um wide for a main unit, 0.5 um for a trim
@@ -201,23 +203,57 @@ to vdd and vss for code 16 at the ends of the lines, and on side n they are the 
    * - Cell size
      - 128.2 um by 121.1 um, 15 522 um²
    * - Wiring capacitance
-     - 1045 fF
+     - 1049 fF
    * - ``caparray_lsb.lsb_pct``, extracted, over tt, ss_cold and ff_hot
-     - 0.0907 % (ss_cold) to 0.0930 %, within 0.09 % to 0.097 %
+     - 0.0912 % (ss_cold) to 0.0936 % (ff_hot), within 0.09 % to 0.097 %
    * - ``caparray_lsb.fixed_diff_ff``, extracted, worst corner
-     - 0.41 fF, at most 2 fF
+     - 0.64 fF, at most 2 fF
 
-In hold the wiring from x to its own bp (55.2 fF a side) adds to Cs, the wiring from x to its own f
+In hold the wiring from x to its own bp (54.8 fF a side) adds to Cs, the wiring from x to its own f
 (43.8 fF) adds to Cf, each selected trim plate adds its wiring to x (2.6 fF to 3.1 fF) to Cs, and each
-parked plate adds its wiring to bp (1.2 fF) to Cs. Together these put 30.5 fF more on Cs than on Cf at
-code 16, and the narrower Cs units take the same amount out, so Cs/Cf at code 16 on the extracted
-array is 1.0001 at typical. ``scripts/caparray_probe.py --netlist`` writes this wiring next to the
+parked plate adds its wiring to bp (1.2 fF) to Cs. Together these put 29.9 fF more on Cs than on Cf at
+code 16, and the narrower Cs units take 30.4 fF out, so Cs/Cf at code 16 on the extracted array is
+0.9998 at typical. ``scripts/caparray_probe.py --netlist`` writes this wiring next to the
 unit values, and ``scripts/ratio_from_caps.py`` counts it by the state of each trim switch. The rest
-of the wiring at x (54.0 fF a side, most of it to the dummy ring and the switch bank) is part of Cp.
-The trim steps on the extracted array lie between 0.0758 % and 0.1118 % of Cf. Bit 0 weighs
-0.0759 % rather than 0.0935 %, because the wide unit of bit 0 stands 1.4 um from the bp spine and its
-parked plate carries 0.37 fF more to bp than the narrow one. The figures of this section come from
-``signoff run signoff/th_caparray.toml`` on the extracted layout and from the extracted netlist.
+of the wiring at x (54.1 fF a side, most of it to the dummy ring and the switch bank) is part of Cp.
+
+Counted this way, the bits of side n add the steps below to Cs_n at tt (``trim_n0`` to ``trim_n4`` of
+``signoff sim signoff/mudth.toml model_trim --corner tt``, extracted array). Bit 0 lies 0.14 % under
+the mean step of the other four bits (1.894 fF), and the steps of Cs_n/Cf_n between adjacent codes
+lie between 0.0779 % and 0.0960 %, with a mean of 0.0941 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Step
+     - Per unit step
+   * - 0
+     - 1.892 fF
+     - 1.892 fF
+   * - 1
+     - 3.824 fF
+     - 1.912 fF
+   * - 2
+     - 7.635 fF
+     - 1.909 fF
+   * - 3
+     - 15.228 fF
+     - 1.904 fF
+   * - 4
+     - 30.147 fF
+     - 1.884 fF
+
+The shortest step is the carry from code 15 to 16. The parked narrow plate of bit 4 is the last in the
+row, so it carries 0.97 fF to bp where every other plate carries 1.21 fF, and it stands beside the
+first Cf trim unit, so it carries 0.44 fF to f where the others carry 0.07 fF to 0.16 fF. The wiring
+that ``scripts/caparray_probe.py`` reads leaves out the coupling between neighbouring trim plates
+(0.32 fF to 0.43 fF in the extracted netlist), which joins x to bp only while the two plates are
+switched apart, so on the extracted array a step depends on the neighbouring bits. The simulated
+extracted array (``caparray_lsb`` at tt) steps by 0.059 % from code 15 to 16 and by 0.077 % from
+code 16 to 17, against a mean of 0.0924 %. The figures of this section come from
+``signoff run signoff/th_caparray.toml`` and the bench above on the extracted layout, and from the
+extracted netlist.
 
 The planted layout fault ``tests/faults/caparray_trim_via.patch`` leaves out the via2 between each
 trim unit and its switch lane, and LVS fails on it.

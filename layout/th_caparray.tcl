@@ -172,11 +172,21 @@ proc half {} {
     }
   }
 
-  # spines, both reaching below the trim row
+  # spines, f reaching below the trim row
   set top_f [expr {$ring_y - $row_pitch + $unit_l + 0.2 + $track_gap + $track_w}]
   set top_bp [expr {$ring_y - $row_pitch - 0.2 - $track_gap}]
-  rect metal3 $bp_spine_x [expr {$trim_y - 0.95}] [expr {$bp_spine_x + 0.8}] $top_bp
+  set bp_drop_y [expr {$trim_y + $row_pitch - 0.2 - $track_gap - $track_w}]
+  rect metal3 $bp_spine_x $bp_drop_y [expr {$bp_spine_x + 0.8}] $top_bp
   rect metal3 $f_spine_x [expr {$trim_y - 0.95}] [expr {$f_spine_x + 0.8}] $top_f
+
+  # The bp spine stops at the lowest bp track and comes down on metal2 under the dummy column.
+  # Run on metal3 beside the trim row, it put 0.37 fF from bp on bit 0's wide plate alone.
+  via via2 5.6 [expr {$bp_drop_y + 0.05}] 6.0 [expr {$bp_drop_y + 0.45}]
+  rect metal2 1.0 $bp_drop_y 6.0 [expr {$bp_drop_y + $track_w}]
+  rect metal2 1.0 [expr {$trim_y - 0.95}] [expr {1.0 + $track_w}] [expr {$bp_drop_y + $track_w}]
+  rect metal2 1.0 [expr {$trim_y - 0.95}] 6.0 [expr {$trim_y - 0.45}]
+  via via2 5.6 [expr {$trim_y - 0.9}] 6.0 [expr {$trim_y - 0.5}]
+  rect metal3 5.5 [expr {$trim_y - 0.95}] 6.1 [expr {$trim_y - 0.45}]
 
   # top plates: column straps, a strap over the trim row and a bus along the top
   set strap_y [expr {$trim_y + $unit_l + 0.2 + $track_gap + 0.5}]
