@@ -17,7 +17,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 comma := ,
 
 .PHONY: all netlist schematics layout layout-png tester probe stress run test test-python test-tester tester-reset check \
-  signoff blocks crossings clean model-selfcheck model-params model-records plots
+  signoff blocks crossings clean model-selfcheck model-params model-records plots func-draws
 
 all: netlist layout tester probe stress
 
@@ -139,6 +139,35 @@ crossings: all
 	signoff sim signoff/mudth.toml trim --corner ff_hot --at vdd=1.62 --samples 2 --seed 1 -j 2 \
 	  > $(BUILD)/crossings/trim_ff_hot_1v62.txt
 	@cat $(BUILD)/crossings/trim_ff_hot_1v62.txt
+
+# offset, gain error, aperture delay and what is left of the held error, over mismatch draws, outside CI
+FUNC_DRAWS_DIR := $(BUILD)/func_draws
+FUNC_DRAWS_CORNERS := tt ss_hot
+FUNC_DRAWS_SAMPLES := 5
+FUNC_DRAWS_SEED := 1
+FUNC_RUNS := $(BUILD)/signoff/mudth.sim.func/spec/func
+
+# signoff names a draw's folder CORNER_sample_N, with N = 10000 * seed + draw, and runs the nominal
+# draw in CORNER beside them. The folder is removed first, so that a record left from an earlier run
+# is never fitted, and each record is copied out because later runs reuse the folder.
+func-draws: all
+	@mkdir -p $(FUNC_DRAWS_DIR)
+	@for corner in $(FUNC_DRAWS_CORNERS); do \
+	  echo "== $$corner, $(FUNC_DRAWS_SAMPLES) draws, seed $(FUNC_DRAWS_SEED)"; \
+	  rm -rf $(FUNC_RUNS); \
+	  signoff sim signoff/mudth.toml func --corner $$corner --samples $(FUNC_DRAWS_SAMPLES) \
+	    --seed $(FUNC_DRAWS_SEED) -j 2 || exit 1; \
+	  test $$(ls -d $(FUNC_RUNS)/$${corner}_sample_* | wc -l) -eq $(FUNC_DRAWS_SAMPLES) || \
+	    { echo "expected $(FUNC_DRAWS_SAMPLES) draws in $(FUNC_RUNS)"; exit 1; }; \
+	  for run in $(FUNC_RUNS)/$$corner $(FUNC_RUNS)/$${corner}_sample_*; do \
+	    name=$$(basename $$run); \
+	    echo "-- $$name"; \
+	    cp $$run/held_samples.txt $(FUNC_DRAWS_DIR)/$$name.txt || exit 1; \
+	    grep '^max_error_mv = ' $$run/run.log || { echo "no max_error_mv in $$run/run.log"; exit 1; }; \
+	    python3 scripts/func_fit.py $(FUNC_DRAWS_DIR)/$$name.txt || exit 1; \
+	  done; \
+	done > $(FUNC_DRAWS_DIR)/record.txt 2>&1 || { cat $(FUNC_DRAWS_DIR)/record.txt; exit 1; }
+	@cat $(FUNC_DRAWS_DIR)/record.txt
 
 # real-number model: the tester's self-check on a typical part, and the records too long for CI
 MODEL_PART := model/mudth_model.sv model/model_part.sv model/sample_clock.sv

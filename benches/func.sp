@@ -47,5 +47,35 @@ meas tran power_avg avg supply_power from=$&t0 to=$&t1
 let power_mw = power_avg*1e3
 echo "max_error_mv = $&max_error_mv"
 echo "power_mw = $&power_mw"
+
+* the samples again for scripts/func_fit.py, in plots of their own after the figures are printed,
+* because meas would print each value as a figure and echo keeps only 6 digits
+let dvd_in = deriv(vd_in)
+let edges = vector(count)
+let reads = vector(count)
+let k = 0
+while k < count
+  let edges[k] = 95n + (first + k)*200n + 0.25n
+  let reads[k] = edges[k] + 90n
+  let k = k + 1
+end
+set simplot = $curplot
+
+setplot new
+let read_s = {$simplot}.reads
+setscale read_s
+let held = interpolate({$simplot}.vd_out)
+set readplot = $curplot
+
+setplot new
+let edge_s = {$simplot}.edges
+setscale edge_s
+let vin_v = interpolate({$simplot}.vd_in)
+let slope_v_per_s = interpolate({$simplot}.dvd_in)
+let held_v = {$readplot}.held
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata held_samples.txt vin_v slope_v_per_s held_v
 .endc
 .end
