@@ -174,6 +174,55 @@ corner, and the phase margins are taken at -40, 27 and 125 C at each corner. The
 The two drawn cells are signed off alone on their extracted layouts (``signoff/th_bootsw.toml`` and
 ``signoff/th_caparray.toml``), with zero DRC errors and an LVS match.
 
+Held error terms
+----------------
+
+The held error of the functional bench (``func``) is split into offset, gain error and aperture delay
+by a least-squares fit over its 16 samples of a 312.5 kHz sine of 1.6 Vpp differential, with
+held = offset + (1 + gain error)·vin(t - delay). Here t is the middle of the clock's falling edge
+(95.25 ns + k·200 ns on the bench), vin is the differential input at the source, and held is the
+differential output read 90 ns later. A positive delay means that the held output equals the input
+from that long before t. The residual is the largest error that the fit leaves. The bench writes its
+samples to ``held_samples.txt`` in its run folder, and ``scripts/func_fit.py`` makes the fit.
+
+``make func-draws`` runs the bench at tt and at ss_hot, each with the nominal draw and five mismatch
+draws (``signoff sim`` with seed 1, draws 10001 to 10005), and keeps the records and the fits in
+``build/func_draws/``. The table gives the range over the five draws from one run at commit 5a9c24d.
+The figures come from transistor-level simulation of the whole circuit in ngspice, with th_bootsw and
+th_caparray from their extracted layouts (Magic, capacitance only) and th_clkgen, th_switches,
+th_ota, th_cmfb and th_bias from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Gain error (%)
+     - Aperture delay (ns)
+     - Residual (mV)
+     - Held error over the draws (mV)
+     - Held error, nominal draw (mV)
+   * - tt
+     - -3.57 to 3.35
+     - -0.223 to -0.137
+     - 0.564 to 0.575
+     - 0.097 to 0.116
+     - 2.05 to 5.41
+     - 1.56
+   * - ss_hot
+     - -3.49 to 3.44
+     - -0.409 to -0.354
+     - 1.305 to 1.326
+     - 0.218 to 0.259
+     - 3.86 to 7.27
+     - 3.55
+
+On the nominal draw the offset is under 0.01 mV, and the fit gives -0.161 % and 0.568 ns at tt and
+-0.368 % and 1.313 ns at ss_hot. The gain error is negative (the held output is smaller than the
+input) in every draw, and gain error and delay move little between draws, so the spread of the held
+error follows the offset. The function rows judge the nominal draw only. The largest held error over
+these draws, 7.27 mV at ss_hot, is 0.73 mV under their limit of 8 mV.
+
 Model records
 -------------
 

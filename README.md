@@ -91,7 +91,9 @@ make check
 `make check` needs the project's sign-off command, `signoff`, which is installed on the machine.
 Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which `.ci/run` prints. `make blocks` runs the block benches of
-`benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make layout` builds
+`benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make func-draws` fits
+offset, gain error and aperture delay to the held samples of the functional bench over five mismatch
+draws (seed 1) at tt and at ss_hot, and keeps the record in `build/func_draws/`. `make layout` builds
 the drawn cells into `build/layout/`, and `make layout-png` redraws their picture in `doc/`.
 `make schematics` types out the regular capacitor array again from `scripts/caparray_sizes.py`.
 Every other schematic is edited in xschem.
