@@ -211,49 +211,61 @@ to vdd and vss for code 16 at the ends of the lines, and on side n they are the 
 
 In hold the wiring from x to its own bp (54.8 fF a side) adds to Cs, the wiring from x to its own f
 (43.8 fF) adds to Cf, each selected trim plate adds its wiring to x (2.6 fF to 3.1 fF) to Cs, and each
-parked plate adds its wiring to bp (1.2 fF) to Cs. Together these put 29.9 fF more on Cs than on Cf at
-code 16, and the narrower Cs units take 30.4 fF out, so Cs/Cf at code 16 on the extracted array is
-0.9998 at typical. ``scripts/caparray_probe.py --netlist`` writes this wiring next to the
-unit values, and ``scripts/ratio_from_caps.py`` counts it by the state of each trim switch. The rest
-of the wiring at x (54.1 fF a side, most of it to the dummy ring and the switch bank) is part of Cp.
+parked plate adds its wiring to bp (1.2 fF) to Cs and its wiring to f (0.07 fF to 0.44 fF) to Cf.
+Neighbouring trim plates couple by 0.32 fF to 0.43 fF, and such a coupling joins x to bp while one
+plate of the pair is selected and the other parked. The two plates of a bit are always switched
+apart (1.77 fF over the five bits), and the narrow plate of bit K and the wide plate of bit K+1 are
+apart while the two bits are equal. The extracted netlist holds no other coupling between trim
+plates, and none between a trim plate and the other side. Together these put 32.7 fF more on Cs
+than on Cf at code 16, and the narrower Cs units take 30.4 fF out, so Cs/Cf at code 16 on the
+extracted array is 1.0012 at typical. ``scripts/caparray_probe.py --netlist`` writes this wiring next
+to the unit values (``coupling_narrow0_wide1_n`` and so on for the plate pairs), and
+``scripts/ratio_from_caps.py`` counts it by the state of each trim switch. The rest of the wiring at x
+(54.1 fF a side, most of it to the dummy ring and the switch bank) is part of Cp. The parked plates'
+wiring to vss, vdd and the gate lines also adds to Cp, so the fixed capacitance that ``caparray_lsb``
+reads at x_n moves by 0.72 fF over its five codes.
 
-Counted this way, the bits of side n add the steps below to Cs_n at tt (``trim_n0`` to ``trim_n4`` of
-``signoff sim signoff/mudth.toml model_trim --corner tt``, extracted array). Bit 0 lies 0.14 % under
-the mean step of the other four bits (1.894 fF), and the steps of Cs_n/Cf_n between adjacent codes
-lie between 0.0779 % and 0.0960 %, with a mean of 0.0941 %.
+Counted this way, a step of Cs_n depends on the neighbouring bits. The table gives the step that each
+bit adds at tt with both neighbouring bits clear and with both set (``trim_nK`` and the pair terms
+``pair_nJK`` of ``signoff sim signoff/mudth.toml model_trim --corner tt``, extracted array). Bit 4
+also raises Cf_n by 0.28 fF, because its parked narrow plate is the last in the row and carries
+0.44 fF to f beside the first Cf trim unit.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
-     - Step
-     - Per unit step
+     - Step, neighbours clear
+     - Step, neighbours set
    * - 0
-     - 1.892 fF
-     - 1.892 fF
+     - 1.568 fF
+     - 2.216 fF
    * - 1
-     - 3.824 fF
-     - 1.912 fF
+     - 3.165 fF
+     - 4.483 fF
    * - 2
-     - 7.635 fF
-     - 1.909 fF
+     - 6.940 fF
+     - 8.331 fF
    * - 3
-     - 15.228 fF
-     - 1.904 fF
+     - 14.435 fF
+     - 16.021 fF
    * - 4
-     - 30.147 fF
-     - 1.884 fF
+     - 29.715 fF
+     - 30.580 fF
 
-The shortest step is the carry from code 15 to 16. The parked narrow plate of bit 4 is the last in the
-row, so it carries 0.97 fF to bp where every other plate carries 1.21 fF, and it stands beside the
-first Cf trim unit, so it carries 0.44 fF to f where the others carry 0.07 fF to 0.16 fF. The wiring
-that ``scripts/caparray_probe.py`` reads leaves out the coupling between neighbouring trim plates
-(0.32 fF to 0.43 fF in the extracted netlist), which joins x to bp only while the two plates are
-switched apart, so on the extracted array a step depends on the neighbouring bits. The simulated
-extracted array (``caparray_lsb`` at tt) steps by 0.059 % from code 15 to 16 and by 0.077 % from
-code 16 to 17, against a mean of 0.0924 %. The figures of this section come from
-``signoff run signoff/th_caparray.toml`` and the bench above on the extracted layout, and from the
-extracted netlist.
+The steps of Cs_n/Cf_n between adjacent codes lie between 0.64 and 1.23 mean steps (0.0596 % to
+0.1148 %), with a mean of 0.0936 % and the largest departure from it 0.36 mean steps at tt. The
+shortest step is the carry from code 15 to 16, the longest that from 23 to 24. Bit 0 steps by
+0.83 mean steps with bit 1 clear and by 1.17 with bit 1 set.
+
+The sum agrees with the simulated extracted array. ``signoff sim signoff/th_caparray.toml caparray_lsb
+--corner tt`` reads Cs_n at codes 0, 15, 16, 17 and 31 within 0.01 fF of the sum, which is the
+bench's print resolution, and Cf_n 0.02 fF above it, which is the coupling from f_n to x_p that the
+bench's drive on x_p adds. Its figures of 0.0924 % for the mean step (of Cs_n/Cf_n itself, not
+referred to code 0), 0.059 % from code 15 to 16 and 0.077 % from code 16 to 17 are the sum's
+0.0924 %, 0.0588 % and 0.0770 %. A sum of the same netlist that merges the nets joined by the
+conducting switches at each code gives the same Cs_n and Cf_n as ``scripts/ratio_from_caps.py``
+within 0.0001 fF at codes 0 to 3, 15 to 17 and 31.
 
 The planted layout fault ``tests/faults/caparray_trim_via.patch`` leaves out the via2 between each
 trim unit and its switch lane, and LVS fails on it.

@@ -55,8 +55,10 @@ test through Tfol, with the follower gain G of th_ota, and the common-mode loop 
     side p tested: vout_n = vcmx + G·(x_p - vcmx) - v_eq,  vout_p = 2·vcmo - vout_n
     side n tested: vout_p = vcmx + G·(x_n - vcmx) + v_eq,  vout_n = 2·vcmo - vout_p
 
-Side n's Cs at code c is cs_n0 plus ``trim_nK`` for every set bit K. Side p's code is tied to 16 in
-the array, so its Cs is one figure.
+Side n's Cs at code c is ``cs_n0`` plus ``trim_nK`` for every set bit K and ``pair_nJK`` for every
+pair of set bits J and K, and its Cf is ``cf_n0`` plus ``cf_trim_nK`` for every set bit. The pair terms
+carry the coupling between neighbouring trim plates, which joins x to bp only while the two plates are
+switched apart. Side p's code is tied to 16 in the array, so its Cs and Cf are one figure each.
 
 Parameters
 ----------
@@ -70,7 +72,8 @@ parameter stops the run.
 
    * - Parameter
      - Source
-   * - ``cs_p``, ``cf_p``, ``cs_n0``, ``trim_n0`` .. ``trim_n4``, ``cf_n``
+   * - ``cs_p``, ``cf_p``, ``cs_n0``, ``trim_n0`` .. ``trim_n4``, ``pair_n01`` .. ``pair_n34``,
+       ``cf_n0``, ``cf_trim_n0`` .. ``cf_trim_n4``
      - th_caparray's MIM values at the corner, on the extracted netlist, with the extracted wiring
        counted as in ``scripts/ratio_from_caps.py``
    * - ``cp_p``, ``cp_n``

@@ -34,8 +34,9 @@ module mudth_model #(
   localparam real RippleHz = 1.0e6;
 
   // block parameters
-  real cs_p, cf_p, cp_p, cs_n0, cf_n, cp_n;
-  real trim_n [5];
+  real cs_p, cf_p, cp_p, cs_n0, cf_n0, cp_n;
+  real trim_n [5], cf_trim_n [5];
+  real pair_n [5][5];
   real ota_gain, ota_gbw, ota_slew, ota_offset, ota_psr, ota_psr_q, ota_gcd;
   real ota_follower_gain, ota_gain_high, ota_gain_low;
   real s2_ron, s2_charge, s1_ron, s1_ron_low, s1_ron_high, leak_x;
@@ -51,7 +52,7 @@ module mudth_model #(
   logic clk_previous, test_previous;
   realtime hold_edge = -1.0e9;
 
-  localparam int Count = 27;
+  localparam int Count = 42;
   string names [Count];
   real values [Count];
   bit seen [Count];
@@ -60,8 +61,10 @@ module mudth_model #(
     string path, line, name;
     real value;
     int fd, count, index, missing;
-    names = '{"cs_p", "cf_p", "cp_p", "cs_n0", "cf_n", "cp_n", "trim_n0", "trim_n1", "trim_n2", "trim_n3",
-              "trim_n4", "ota_gain", "ota_gbw", "ota_slew", "ota_offset", "ota_psr", "ota_psr_q", "ota_gcd",
+    names = '{"cs_p", "cf_p", "cp_p", "cs_n0", "cf_n0", "cp_n", "trim_n0", "trim_n1", "trim_n2", "trim_n3",
+              "trim_n4", "pair_n01", "pair_n02", "pair_n12", "pair_n03", "pair_n13", "pair_n23", "pair_n04",
+              "pair_n14", "pair_n24", "pair_n34", "cf_trim_n0", "cf_trim_n1", "cf_trim_n2", "cf_trim_n3",
+              "cf_trim_n4", "ota_gain", "ota_gbw", "ota_slew", "ota_offset", "ota_psr", "ota_psr_q", "ota_gcd",
               "ota_follower_gain", "ota_gain_high", "ota_gain_low", "s2_ron", "s2_charge", "s1_ron",
               "s1_ron_low", "s1_ron_high", "leak_x"};
     if (!$value$plusargs("model_params=%s", path))
@@ -107,13 +110,18 @@ module mudth_model #(
     cf_p = parameter_value("cf_p");
     cp_p = parameter_value("cp_p");
     cs_n0 = parameter_value("cs_n0");
-    cf_n = parameter_value("cf_n");
+    cf_n0 = parameter_value("cf_n0");
     cp_n = parameter_value("cp_n");
     trim_n[0] = parameter_value("trim_n0");
     trim_n[1] = parameter_value("trim_n1");
     trim_n[2] = parameter_value("trim_n2");
     trim_n[3] = parameter_value("trim_n3");
     trim_n[4] = parameter_value("trim_n4");
+    for (int high = 0; high < 5; high++) begin
+      cf_trim_n[high] = parameter_value($sformatf("cf_trim_n%0d", high));
+      for (int low = 0; low < high; low++)
+        pair_n[low][high] = parameter_value($sformatf("pair_n%0d%0d", low, high));
+    end
     ota_gain = parameter_value("ota_gain");
     ota_gbw = parameter_value("ota_gbw");
     ota_slew = parameter_value("ota_slew");
@@ -132,13 +140,26 @@ module mudth_model #(
     leak_x = parameter_value("leak_x");
   endtask
 
-  // Cs of side n at the code on the pins
+  // Cs and Cf of side n at the code on the pins
   function automatic real cs_n_at(input logic [4:0] code);
     real sum;
     sum = cs_n0;
+    for (int high = 0; high < 5; high++)
+      if (code[high] === 1'b1) begin
+        sum = sum + trim_n[high];
+        for (int low = 0; low < high; low++)
+          if (code[low] === 1'b1)
+            sum = sum + pair_n[low][high];
+      end
+    return sum;
+  endfunction
+
+  function automatic real cf_n_at(input logic [4:0] code);
+    real sum;
+    sum = cf_n0;
     for (int bit_index = 0; bit_index < 5; bit_index++)
       if (code[bit_index] === 1'b1)
-        sum = sum + trim_n[bit_index];
+        sum = sum + cf_trim_n[bit_index];
     return sum;
   endfunction
 
@@ -266,7 +287,6 @@ module mudth_model #(
     cs[P] = cs_p * CsScaleP;
     cf[P] = cf_p;
     cp[P] = cp_p + CpExtraP;
-    cf[N] = cf_n;
     cp[N] = cp_n;
     #0;
     vin_previous[P] = vinp;
@@ -280,6 +300,7 @@ module mudth_model #(
 
   always #(StepNs) if (loaded) begin
     cs[N] = cs_n_at(trim);
+    cf[N] = cf_n_at(trim);
 
     // hold edge, and entry to test mode while clk is high, each open S2 first
     if (test_en === 1'b1 && test_previous !== 1'b1) begin

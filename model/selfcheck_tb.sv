@@ -41,7 +41,7 @@ module selfcheck_tb #(
       expected = 0;
       best = 1.0;
       for (int candidate = 0; candidate < 32; candidate++) begin
-        error = $abs(ratio_p - rig.part.dut.cs_n_at(candidate) / rig.part.dut.cf[1]);
+        error = $abs(ratio_p - rig.part.dut.cs_n_at(candidate) / rig.part.dut.cf_n_at(candidate));
         if (error < best) begin
           best = error;
           expected = candidate;

@@ -68,7 +68,7 @@ module sfdr_tb #(
     $fclose(transfer_fd);
     $display("tone_hz = %.6g", ToneHz);
     $display("ratio_p = %.9e", part.dut.cs[0] / part.dut.cf[0]);
-    $display("ratio_n = %.9e", part.dut.cs_n_at(trim) / part.dut.cf[1]);
+    $display("ratio_n = %.9e", part.dut.cs_n_at(trim) / part.dut.cf_n_at(trim));
     $finish;
   end
 

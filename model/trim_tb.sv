@@ -85,9 +85,9 @@ module trim_tb #(
     $display("model_status = %0d", status);
     $display("model_code = %0d", trim);
     $display("model_ratio_p = %.9e", rig.part.dut.cs[0] / rig.part.dut.cf[0]);
-    $display("model_ratio_n = %.9e", rig.part.dut.cs_n_at(trim) / rig.part.dut.cf[1]);
+    $display("model_ratio_n = %.9e", rig.part.dut.cs_n_at(trim) / rig.part.dut.cf_n_at(trim));
     for (int code = 0; code < 32; code++)
-      $display("model_ratio_n_at_%0d = %.9e", code, rig.part.dut.cs_n_at(code) / rig.part.dut.cf[1]);
+      $display("model_ratio_n_at_%0d = %.9e", code, rig.part.dut.cs_n_at(code) / rig.part.dut.cf_n_at(code));
     $finish;
   end
 

@@ -6,7 +6,8 @@ Cs for the trim benches with a deliberate ratio error.
 With --netlist, the instances are those of the extracted th_caparray, each found by its
 plates, its width and the gates of the switches on its bottom plate, and the wiring
 capacitance from x to bp, to f and to every other net is written as three fixed entries
-a side, with the wiring of each trim unit's bottom plate to x, bp and f."""
+a side, with the wiring of each trim unit's bottom plate to x, bp, f and every other
+trim plate of its side."""
 import argparse
 import os
 import re
@@ -17,6 +18,8 @@ from caparray_sizes import BITS, CF_UNITS, CF_WIDTHS, MAIN_UNITS, SIDE_P_CODE, N
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 WIDTH_TOLERANCE = 0.005
+# trim plates in the order of the row
+PLATES = [f"{kind}{bit}" for bit in range(BITS) for kind in ("wide", "narrow")]
 
 
 class ProbeError(Exception):
@@ -74,12 +77,21 @@ def same_width(a, b):
     return abs(a - b) < WIDTH_TOLERANCE
 
 
-def narrow_bits(side, unit_nets, mos):
-    """Bit of each narrow trim unit from the gates of the select devices on its bottom plate."""
+def narrow_bits(side, unit_nets, mos, caps=(), wide_bits=None):
+    """Bit of each narrow trim unit from the gates of the select devices on its bottom plate.
+    Side p's gates are tied, so units with the same gates take their bits in the order of the
+    row, each placed by the lowest wide plate that it couples to."""
+    wide_bits = wide_bits or {}
+
+    def row_place(net):
+        neighbours = [wide_bits[other] for a, b, _ in caps for one, other in ((a, b), (b, a))
+                      if one == net and other in wide_bits]
+        return min(neighbours, default=BITS)
+
     bits = {}
     selected_p = [bit for bit in range(BITS) if not (SIDE_P_CODE >> bit) & 1]
     parked_p = [bit for bit in range(BITS) if (SIDE_P_CODE >> bit) & 1]
-    for net in unit_nets:
+    for net in sorted(unit_nets, key=row_place):
         gates = {gate for (_, drain, gate, source, _) in mos if net in (drain, source) and f"bp_{side}" in (drain, source)}
         if side == "n":
             found = {int(gate[-1]) if re.fullmatch(r"trimb?[0-4]", gate) else None for gate in gates}
@@ -126,7 +138,8 @@ def extracted_names(netlist):
             if len(match) != 1:
                 raise ProbeError(f"side {side}: {len(match)} wide units of bit {bit}")
             names[f"xcwide_{side}{bit}"] = match[0][0]
-        bits = narrow_bits(side, [plate[mim[0]] for mim in narrow], mos)
+        wide_bits = {plate[names[f"xcwide_{side}{bit}"]]: bit for bit in range(BITS)}
+        bits = narrow_bits(side, [plate[mim[0]] for mim in narrow], mos, caps, wide_bits)
         for mim in narrow:
             names[f"xcnarrow_{side}{bits[plate[mim[0]]]}"] = mim[0]
     if len(set(names.values())) != len(names) or set(names) != set(instance_names()):
@@ -134,31 +147,56 @@ def extracted_names(netlist):
 
     # wiring from x, and from each trim unit's bottom plate, which is bp when the unit is
     # selected and x when it is parked
+    plates = {}
+    for name, device in names.items():
+        match = re.fullmatch(r"xc(wide|narrow)_([pn])(\d)", name)
+        if match:
+            mim = next(mim for mim in mims if mim[0] == device)
+            side = match.group(2)
+            plates[mim[2] if mim[1] == f"x_{side}" else mim[1]] = (match.group(1) + match.group(3), side)
     wiring = {}
     for side in "pn":
-        x, bp, f = f"x_{side}", f"bp_{side}", f"f_{side}"
-        units = {}
-        for name, device in names.items():
-            match = re.fullmatch(rf"xc(wide|narrow)_{side}(\d)", name)
-            if match:
-                mim = next(mim for mim in mims if mim[0] == device)
-                units[mim[2] if mim[1] == x else mim[1]] = match.group(1) + match.group(2)
         for kind in ("bp", "f", "rest"):
             wiring[f"coupling_{kind}_{side}"] = 0.0
-        for unit in sorted(units.values()):
+        for plate in PLATES:
             for kind in ("x", "bp", "f"):
-                wiring[f"coupling_{kind}_{unit}_{side}"] = 0.0
-        for a, b, value in caps:
-            for one, other in ((a, b), (b, a)):
-                if one == x and other in units:
-                    wiring[f"coupling_x_{units[other]}_{side}"] += value
-                elif one == x and other != x:
-                    kind = {bp: "bp", f: "f"}.get(other, "rest")
-                    wiring[f"coupling_{kind}_{side}"] += value
-                elif one in units and other in (bp, f):
-                    kind = "bp" if other == bp else "f"
-                    wiring[f"coupling_{kind}_{units[one]}_{side}"] += value
+                wiring[f"coupling_{kind}_{plate}_{side}"] = 0.0
+        for index, plate in enumerate(PLATES):
+            for other in PLATES[index + 1:]:
+                wiring[f"coupling_{plate}_{other}_{side}"] = 0.0
+    for a, b, value in caps:
+        for one, other in ((a, b), (b, a)):
+            name = coupling_name(one, other, plates)
+            if name:
+                wiring[name] += value
     return names, wiring
+
+
+def coupling_name(one, other, plates):
+    """Entry that a capacitor between nets one and other adds to, seen from one, or None."""
+    if re.fullmatch(r"x_[pn]", one):
+        side = one[-1]
+        if plates.get(other, (None, None))[1] == side:
+            return f"coupling_x_{plates[other][0]}_{side}"
+        if other == one:
+            return None
+        kind = {f"bp_{side}": "bp", f"f_{side}": "f"}.get(other, "rest")
+        return f"coupling_{kind}_{side}"
+    if one not in plates:
+        return None
+    plate, side = plates[one]
+    if other == f"x_{side}":
+        return None
+    if other in (f"bp_{side}", f"f_{side}"):
+        return f"coupling_{other[:-2]}_{plate}_{side}"
+    if plates.get(other, (None, None))[1] == side:
+        first, second = sorted((plate, plates[other][0]), key=PLATES.index)
+        return f"coupling_{first}_{second}_{side}" if first == plate else None
+
+    # the entries have no place for a plate coupled to the other side
+    if other in plates or re.fullmatch(r"(x|bp|f)_[pn]", other):
+        raise ProbeError(f"trim plate {plate}_{side} couples to {other} of the other side")
+    return None
 
 
 def probe(path, names=None, wiring=None):

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import caparray_sizes as sizes  # noqa: E402
 import model_bench  # noqa: E402
 
-ARRAY_NAMES = ("cs_p", "cf_p", "cs_n0", "cf_n") + tuple(f"trim_n{bit}" for bit in range(sizes.BITS))
+ARRAY_NAMES = ("cs_p", "cf_p", "cs_n0", "cf_n0") + tuple(f"trim_n{bit}" for bit in range(sizes.BITS))
 # the part ends here after its last measurement
 END_NS = 11000.0
 
@@ -61,9 +61,9 @@ def unit_list(corner):
 
     for width in [sizes.CS_UNIT_WIDTH] * sizes.MAIN_UNITS + sizes.trim_widths(sizes.SIDE_P_CODE):
         add("cs_p", 1, width)
-    for side in ("p", "n"):
+    for name in ("cf_p", "cf_n0"):
         for width in sizes.CF_WIDTHS:
-            add(f"cf_{side}", 1, width)
+            add(name, 1, width)
     for width in [sizes.CS_UNIT_WIDTH] * sizes.MAIN_UNITS:
         add("cs_n0", 1, width)
     for bit in range(sizes.BITS):

@@ -18,6 +18,7 @@ import ratio_from_caps  # noqa: E402
 from caparray_sizes import BITS, SIDE_P_CODE  # noqa: E402
 
 MID_CODE = 2 ** (BITS - 1)
+BIT_PAIRS = [(low, high) for high in range(BITS) for low in range(high)]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # times of the hold benches (benches/model/hold_circuit.inc)
@@ -43,7 +44,8 @@ FOLLOWER_RAMP_START = 1000e-9
 FOLLOWER_WINDOW = (0.525, 0.575)
 
 PARAMETERS = [
-    "cs_p", "cf_p", "cs_n0", *[f"trim_n{bit}" for bit in range(BITS)], "cf_n",
+    "cs_p", "cf_p", "cs_n0", *[f"trim_n{bit}" for bit in range(BITS)],
+    *[f"pair_n{low}{high}" for low, high in BIT_PAIRS], "cf_n0", *[f"cf_trim_n{bit}" for bit in range(BITS)],
     "cp_array_p", "cp_array_n", "ota_cin", "cp_switch_x",
     "ota_gain", "ota_gbw", "ota_slew", "ota_offset", "ota_psr", "ota_psr_q", "ota_gcd",
     "ota_follower_gain", "ota_gain_high", "ota_gain_low",
@@ -139,20 +141,35 @@ def array_units(text):
 
 
 def array_caps(values):
-    """Cs and Cf of each side, with side n as code-0 Cs plus one step a bit, from ratio_from_caps."""
+    """Cs and Cf of each side from ratio_from_caps. Side n's are those of code 0 plus a step for each
+    set bit and, for Cs, a term for each pair of set bits, from the couplings between trim plates."""
     ratio_from_caps.check_complete(values)
     cs_p, cf_p = ratio_from_caps.side_caps(values, "p", SIDE_P_CODE)
-    cs_n0, _ = ratio_from_caps.side_caps(values, "n", 0)
-    _, cf_n = ratio_from_caps.side_caps(values, "n", MID_CODE)
-    caps = {"cs_p": cs_p, "cf_p": cf_p, "cs_n0": cs_n0}
+    side_n = [ratio_from_caps.side_caps(values, "n", code) for code in range(2**BITS)]
+    cs, cf = side_n[0]
+    caps = {"cs_p": cs_p, "cf_p": cf_p, "cs_n0": cs, "cf_n0": cf}
     for bit in range(BITS):
-        caps[f"trim_n{bit}"] = ratio_from_caps.side_caps(values, "n", 1 << bit)[0] - cs_n0
-    caps["cf_n"] = cf_n
+        caps[f"trim_n{bit}"] = side_n[1 << bit][0] - cs
+        caps[f"cf_trim_n{bit}"] = side_n[1 << bit][1] - cf
+    for low, high in BIT_PAIRS:
+        both = side_n[(1 << low) | (1 << high)][0]
+        caps[f"pair_n{low}{high}"] = both - cs - caps[f"trim_n{low}"] - caps[f"trim_n{high}"]
+
+    # every plate follows one bit, so no term of three bits can be left
+    for code, (cs_code, cf_code) in enumerate(side_n):
+        if abs(cs_n(caps, code) - cs_code) > 1e-9 * cs_code or abs(cf_n(caps, code) - cf_code) > 1e-9 * cf_code:
+            raise ModelError(f"th_caparray: side n at code {code} departs from the sum of its bits and pairs")
     return caps
 
 
 def cs_n(caps, code):
-    return caps["cs_n0"] + sum(caps[f"trim_n{bit}"] for bit in range(BITS) if (code >> bit) & 1)
+    bits = [bit for bit in range(BITS) if (code >> bit) & 1]
+    return caps["cs_n0"] + sum(caps[f"trim_n{bit}"] for bit in bits) \
+        + sum(caps[f"pair_n{low}{high}"] for low, high in BIT_PAIRS if low in bits and high in bits)
+
+
+def cf_n(caps, code):
+    return caps["cf_n0"] + sum(caps[f"cf_trim_n{bit}"] for bit in range(BITS) if (code >> bit) & 1)
 
 
 # ngspice output
@@ -354,12 +371,12 @@ def array_parameters(runner, netlist_text):
 
     # the simulated plates must carry what the instance values say, or the map is wrong
     simulated = {"cs_p": totals["c_bp_p"], "cf_p": totals["c_f_p"], "cs_n": totals["c_bp_n"], "cf_n": totals["c_f_n"]}
-    counted = {"cs_p": caps["cs_p"], "cf_p": caps["cf_p"], "cs_n": cs_n(caps, MID_CODE), "cf_n": caps["cf_n"]}
+    counted = {"cs_p": caps["cs_p"], "cf_p": caps["cf_p"], "cs_n": cs_n(caps, MID_CODE), "cf_n": cf_n(caps, MID_CODE)}
     for key, value in counted.items():
         if abs(simulated[key] - value) > 0.01 * value:
             raise ModelError(f"th_caparray: {key} is {value:.4e} F by its instances, {simulated[key]:.4e} F simulated")
     caps["cp_array_p"] = totals["c_total_p"] - caps["cs_p"] - caps["cf_p"]
-    caps["cp_array_n"] = totals["c_total_n"] - cs_n(caps, MID_CODE) - caps["cf_n"]
+    caps["cp_array_n"] = totals["c_total_n"] - cs_n(caps, MID_CODE) - cf_n(caps, MID_CODE)
     return caps
 
 

@@ -6,7 +6,9 @@ as ngspice prints it (`@c.xdut.xcs_n1.c1[capacitance] = 1.2495e-13`). The instan
 names are those of xschem/th_caparray.sch: Cf_s1..20 (x to f), Cs_s1..15 (x to bp)
 and the trim pairs Cwide_sK and Cnarrow_sK, with s the side and K the bit. An extracted
 array adds its wiring from x as coupling_bp_s (part of Cs), coupling_f_s (part of Cf) and
-coupling_rest_s (part of Cp).
+coupling_rest_s (part of Cp), the wiring of each trim plate to x, bp and f as
+coupling_x_wideK_s and so on, and the wiring between two trim plates of a side as
+coupling_wideK_narrowJ_s, which joins x to bp while one plate is selected and the other parked.
 """
 
 import argparse
@@ -21,6 +23,8 @@ from caparray_sizes import BITS, CF_UNITS, MAIN_UNITS, SIDE_P_CODE  # noqa: E402
 INSTANCE = re.compile(r"^x?(cs|cf|cwide|cnarrow)_([pn])(\d+)$")
 COUPLING = re.compile(r"^coupling_(bp|f|rest)_([pn])$")
 UNIT_COUPLING = re.compile(r"^coupling_(x|bp|f)_(wide|narrow)([0-4])_([pn])$")
+PLATE_COUPLING = re.compile(r"^coupling_((?:wide|narrow)[0-4])_((?:wide|narrow)[0-4])_([pn])$")
+PLATE_PAIRS = BITS * (2 * BITS - 1)
 COUNTS = {"cf": CF_UNITS, "cs": MAIN_UNITS, "cwide": BITS, "cnarrow": BITS}
 FIRST_INDEX = {"cf": 1, "cs": 1, "cwide": 0, "cnarrow": 0}
 
@@ -38,6 +42,11 @@ def instance_key(name):
     unit = UNIT_COUPLING.match(path)
     if unit:
         return f"coupling_{unit.group(1)}_{unit.group(2)}", unit.group(4), int(unit.group(3))
+    plates = PLATE_COUPLING.match(path)
+    if plates:
+        if plates.group(1) == plates.group(2):
+            raise CapError(f"'{name}' couples a plate to itself")
+        return "coupling_plates", plates.group(3), tuple(sorted(plates.group(1, 2)))
     path = re.sub(r"\[(capacitance|c)\]$", "", path)
     for part in reversed(path.split(".")):
         match = INSTANCE.match(part)
@@ -85,20 +94,30 @@ def check_complete(values):
     units = {key for key in values if key[0].startswith(("coupling_x_", "coupling_bp_", "coupling_f_"))}
     if units and len(units) != 2 * 3 * 2 * BITS:
         raise CapError(f"trim unit wiring is given for {len(units)} of {2 * 3 * 2 * BITS} entries")
+    plates = {key for key in values if key[0] == "coupling_plates"}
+    if (units or plates) and len(plates) != 2 * PLATE_PAIRS:
+        raise CapError(f"trim plate couplings are given for {len(plates)} of {2 * PLATE_PAIRS} pairs")
 
 
 def side_caps(values, side, code):
-    """(Cs, Cf) of one side, with the trim units that code puts on bp."""
+    """(Cs, Cf) of one side in hold, with the trim units that code puts on bp."""
     cs = sum(values[("cs", side, index)] for index in range(1, MAIN_UNITS + 1))
     cf = sum(values[("cf", side, index)] for index in range(1, CF_UNITS + 1))
+    on_bp = {}
     for bit in range(BITS):
         selected, parked = ("wide", "narrow") if (code >> bit) & 1 else ("narrow", "wide")
+        on_bp[f"{selected}{bit}"], on_bp[f"{parked}{bit}"] = True, False
         cs += values[("c" + selected, side, bit)]
         cs += values.get((f"coupling_x_{selected}", side, bit), 0.0)
         cs += values.get((f"coupling_bp_{parked}", side, bit), 0.0)
         cf += values.get((f"coupling_f_{parked}", side, bit), 0.0)
     cs += values.get(("coupling_bp", side, 0), 0.0)
     cf += values.get(("coupling_f", side, 0), 0.0)
+
+    # plate to plate, while one plate is selected and the other parked
+    for (kind, plate_side, pair), value in values.items():
+        if kind == "coupling_plates" and plate_side == side and on_bp[pair[0]] != on_bp[pair[1]]:
+            cs += value
     return cs, cf
 
 

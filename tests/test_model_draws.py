@@ -10,7 +10,7 @@ import model_draws  # noqa: E402
 
 
 def nominal(corner):
-    values = {"cs_p": 0.0, "cf_p": 0.0, "cs_n0": 0.0, "cf_n": 0.0}
+    values = {"cs_p": 0.0, "cf_p": 0.0, "cs_n0": 0.0, "cf_n0": 0.0}
     values.update({f"trim_n{bit}": 0.0 for bit in range(sizes.BITS)})
     for name, sign, capacitance, _ in model_draws.unit_list(corner):
         values[name] += sign * capacitance
@@ -20,14 +20,15 @@ def nominal(corner):
 @pytest.mark.parametrize("corner", sorted(sizes.KIT_CORNERS))
 def test_unit_sums_match_the_array_sizes(corner):
     values = nominal(corner)
-    assert values["cs_p"] == pytest.approx(sizes.cs(sizes.SIDE_P_CODE, corner), rel=1e-12)
-    assert values["cf_p"] == pytest.approx(sizes.cf(corner), rel=1e-12)
-    assert values["cf_n"] == pytest.approx(sizes.cf(corner), rel=1e-12)
+    assert values["cs_p"] == pytest.approx(sizes.cs(sizes.SIDE_P_CODE, corner), rel=1e-12, abs=0)
+    assert values["cf_p"] == pytest.approx(sizes.cf(corner), rel=1e-12, abs=0)
+    assert values["cf_n0"] == pytest.approx(sizes.cf(corner), rel=1e-12, abs=0)
     cs_n0 = values["cs_n0"] + sum(sizes.unit_cap(sizes.NARROW_WIDTH, corner) for _ in range(sizes.BITS))
-    assert cs_n0 == pytest.approx(sizes.cs(0, corner), rel=1e-12)
+    assert cs_n0 == pytest.approx(sizes.cs(0, corner), rel=1e-12, abs=0)
     for bit in range(sizes.BITS):
         assert values[f"trim_n{bit}"] == pytest.approx(
-            sizes.unit_cap(sizes.wide_width(bit), corner) - sizes.unit_cap(sizes.NARROW_WIDTH, corner), rel=1e-12)
+            sizes.unit_cap(sizes.wide_width(bit), corner) - sizes.unit_cap(sizes.NARROW_WIDTH, corner),
+            rel=1e-12, abs=0)
 
 
 def test_draw_spread_follows_the_kit_sigma():
@@ -37,14 +38,14 @@ def test_draw_spread_follows_the_kit_sigma():
     spread = []
     for _ in range(4000):
         drawn = model_draws.draw(values, units, generator)
-        spread.append(drawn["cs_p"] / drawn["cf_p"] - drawn["cs_n0"] / drawn["cf_n"])
+        spread.append(drawn["cs_p"] / drawn["cf_p"] - drawn["cs_n0"] / drawn["cf_n0"])
     mean = sum(spread) / len(spread)
     sigma = (sum((value - mean) ** 2 for value in spread) / len(spread)) ** 0.5
     # side p at code 16 against side n at code 0, both from the kit's unit mismatch
     variance = 0.0
     cf_value = sizes.cf("typical")
     for name, _, capacitance, unit_sigma in units:
-        if name in ("cs_p", "cs_n0", "cf_p", "cf_n") or name.startswith("trim"):
+        if name in ("cs_p", "cs_n0", "cf_p", "cf_n0") or name.startswith("trim"):
             variance += (capacitance * unit_sigma / cf_value) ** 2
     assert sigma == pytest.approx(variance ** 0.5, rel=0.1)
 
@@ -53,7 +54,7 @@ def test_narrow_unit_moves_cs_n0_and_its_bit_together():
     values = nominal("typical")
     units = [("trim_n2", -1, 1e-15, 0.01)]
     drawn = model_draws.draw(values, units, random.Random(5))
-    assert drawn["cs_n0"] - values["cs_n0"] == pytest.approx(-(drawn["trim_n2"] - values["trim_n2"]), rel=1e-6)
+    assert drawn["cs_n0"] - values["cs_n0"] == pytest.approx(-(drawn["trim_n2"] - values["trim_n2"]), rel=1e-6, abs=0)
     assert drawn["cs_n0"] != values["cs_n0"]
 
 

@@ -230,7 +230,7 @@ def test_follower_slope_of_a_line():
 
 def test_mean_over_levels():
     levels = np.arange(450, 651, 10)
-    assert model.mean_over(levels, 2e-12 * levels / 1000) == pytest.approx(1.1e-12, rel=1e-12)
+    assert model.mean_over(levels, 2e-12 * levels / 1000) == pytest.approx(1.1e-12, rel=1e-12, abs=0)
     with pytest.raises(model.ModelError):
         model.mean_over(levels[::-1], levels)
 
@@ -249,9 +249,13 @@ def values_with_wiring():
             rows.append((f"xcnarrow_{side}{bit}", sizes.unit_cap(sizes.NARROW_WIDTH, "typical") * scale))
             for kind in ("wide", "narrow"):
                 for place, value in (("x", 2.7e-15), ("bp", 1.2e-15), ("f", 0.1e-15)):
-                    scale = (1 + 0.1 * bit) * (1.5 if kind == "wide" else 1)
-                    rows.append((f"coupling_{place}_{kind}{bit}_{side}", value * scale))
+                    share = (1 + 0.1 * bit) * (1.5 if kind == "wide" else 1)
+                    rows.append((f"coupling_{place}_{kind}{bit}_{side}", value * share))
         rows += [(f"coupling_bp_{side}", 55e-15), (f"coupling_f_{side}", 44e-15), (f"coupling_rest_{side}", 54e-15)]
+        plates = [f"{kind}{bit}" for bit in range(sizes.BITS) for kind in ("wide", "narrow")]
+        for index, plate in enumerate(plates):
+            for step, other in enumerate(plates[index + 1:], start=1):
+                rows.append((f"coupling_{plate}_{other}_{side}", 0.4e-15 / step + 0.01e-15 * index))
     return ratio_from_caps.read_values([f"{name} {value!r}" for name, value in rows])
 
 
@@ -259,24 +263,55 @@ def values_with_wiring():
 def test_side_n_sums_agree_with_ratio_from_caps(code):
     values = values_with_wiring()
     caps = model.array_caps(values)
-    assert model.cs_n(caps, code) == pytest.approx(ratio_from_caps.side_caps(values, "n", code)[0], rel=1e-14)
+    cs, cf = ratio_from_caps.side_caps(values, "n", code)
+    assert model.cs_n(caps, code) == pytest.approx(cs, rel=1e-14, abs=0)
+    assert model.cf_n(caps, code) == pytest.approx(cf, rel=1e-14, abs=0)
 
 
 def test_side_p_and_cf_agree_with_ratio_from_caps():
     values = values_with_wiring()
     caps = model.array_caps(values)
     assert (caps["cs_p"], caps["cf_p"]) == ratio_from_caps.side_caps(values, "p", sizes.SIDE_P_CODE)
-    assert caps["cf_n"] == ratio_from_caps.side_caps(values, "n", 16)[1]
+    assert caps["cf_n0"] == ratio_from_caps.side_caps(values, "n", 0)[1]
     ratio_p, ratio_n, _ = ratio_from_caps.ratio_mismatch(values, 16)
     assert caps["cs_p"] / caps["cf_p"] == pytest.approx(ratio_p, rel=1e-14)
-    assert model.cs_n(caps, 16) / caps["cf_n"] == pytest.approx(ratio_n, rel=1e-14)
+    assert model.cs_n(caps, 16) / model.cf_n(caps, 16) == pytest.approx(ratio_n, rel=1e-14)
+
+
+@pytest.mark.parametrize("low, high", [(0, 1), (1, 2), (3, 4)])
+def test_bit_pairs_carry_the_plate_couplings(low, high):
+    values = values_with_wiring()
+    caps = model.array_caps(values)
+
+    # a wide and a narrow plate are apart while their bits are equal, two of a kind while they differ,
+    # and [equal] = 1 - a - b + 2ab
+    expected = 0.0
+    for first in ("wide", "narrow"):
+        for second in ("wide", "narrow"):
+            pair = tuple(sorted((f"{first}{low}", f"{second}{high}")))
+            expected += (2 if first != second else -2) * values[("coupling_plates", "n", pair)]
+    assert caps[f"pair_n{low}{high}"] == pytest.approx(expected, rel=1e-6, abs=0)
+    assert abs(expected) > 0.1e-15
+
+
+def test_array_sum_with_a_term_of_three_bits_fails(monkeypatch):
+    values = values_with_wiring()
+    side_caps = ratio_from_caps.side_caps
+
+    def with_triple(values, side, code):
+        cs, cf = side_caps(values, side, code)
+        return cs + (1e-15 if side == "n" and code & 7 == 7 else 0.0), cf
+
+    monkeypatch.setattr(model.ratio_from_caps, "side_caps", with_triple)
+    with pytest.raises(model.ModelError, match="departs"):
+        model.array_caps(values)
 
 
 def test_trim_steps_are_binary_lsbs_without_wiring():
     values = {key: value for key, value in values_with_wiring().items() if not key[0].startswith("coupling_")}
     caps = model.array_caps(values)
     for bit in range(sizes.BITS):
-        assert caps[f"trim_n{bit}"] == pytest.approx(1.003 * 2**bit * sizes.lsb("typical"), rel=1e-9)
+        assert caps[f"trim_n{bit}"] == pytest.approx(1.003 * 2**bit * sizes.lsb("typical"), rel=1e-9, abs=0)
 
 
 def test_array_map_leaves_out_a_capacitor_from_x_to_ground(tmp_path):

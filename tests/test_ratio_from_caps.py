@@ -157,9 +157,9 @@ def test_other_wiring_leaves_the_ratio_and_sets_the_fixed_difference():
     rows = nominal() + wiring(rest_p=3e-15, rest_n=1e-15)
     assert mismatch(rows) == pytest.approx(0.0, abs=1e-9)
     values = ratio_from_caps.read_values(as_lines(rows))
-    assert ratio_from_caps.fixed_difference(values) == pytest.approx(2e-15, rel=1e-9)
+    assert ratio_from_caps.fixed_difference(values) == pytest.approx(2e-15, rel=1e-9, abs=0)
     values = ratio_from_caps.read_values(as_lines(nominal() + wiring(rest_p=1e-15, rest_n=3e-15)))
-    assert ratio_from_caps.fixed_difference(values) == pytest.approx(-2e-15, rel=1e-9)
+    assert ratio_from_caps.fixed_difference(values) == pytest.approx(-2e-15, rel=1e-9, abs=0)
 
 
 def test_wiring_of_one_side_only_fails():
@@ -173,6 +173,9 @@ def test_negative_wiring_fails():
         mismatch(nominal() + wiring(bp_p=-1e-15))
 
 
+PLATES = [f"{kind}{bit}" for bit in range(sizes.BITS) for kind in ("wide", "narrow")]
+
+
 def unit_wiring(**given):
     rows = []
     for kind in ("x", "bp", "f"):
@@ -180,7 +183,13 @@ def unit_wiring(**given):
             for bit in range(sizes.BITS):
                 for unit in ("wide", "narrow"):
                     name = f"coupling_{kind}_{unit}{bit}_{side}"
-                    rows.append((name, given.get(name, 0.0)))
+                    rows.append((name, given.pop(name, 0.0)))
+    for side in "pn":
+        for index, plate in enumerate(PLATES):
+            for other in PLATES[index + 1:]:
+                name = f"coupling_{plate}_{other}_{side}"
+                rows.append((name, given.pop(name, 0.0)))
+    assert not given, f"no such entry: {sorted(given)}"
     return rows
 
 
@@ -203,3 +212,77 @@ def test_unit_wiring_to_bp_and_f_counts_only_while_the_unit_is_parked():
 def test_part_of_the_unit_wiring_fails():
     with pytest.raises(ratio_from_caps.CapError):
         mismatch(nominal() + wiring() + unit_wiring()[:7])
+
+
+# couplings between trim plates
+
+def cs_n_added(code, **given):
+    values = ratio_from_caps.read_values(as_lines(nominal() + wiring() + unit_wiring(**given)))
+    bare = ratio_from_caps.read_values(as_lines(nominal() + wiring() + unit_wiring()))
+    return ratio_from_caps.side_caps(values, "n", code)[0] - ratio_from_caps.side_caps(bare, "n", code)[0]
+
+
+# narrow0 is on bp while bit 0 is clear, wide1 while bit 1 is set
+@pytest.mark.parametrize("code, apart", [(16, True), (19, True), (17, False), (18, False)])
+def test_neighbouring_plates_count_only_while_switched_apart(code, apart):
+    added = cs_n_added(code, coupling_narrow0_wide1_n=0.4e-15)
+    assert added == pytest.approx(0.4e-15 if apart else 0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("code", [16, 20])
+def test_plates_of_one_bit_always_count(code):
+    assert cs_n_added(code, coupling_wide2_narrow2_n=0.3e-15) == pytest.approx(0.3e-15, abs=1e-24)
+
+
+def test_plate_coupling_leaves_cf_and_the_other_side():
+    cf = sizes.cf("typical")
+    rows = nominal() + wiring() + unit_wiring(coupling_narrow3_wide4_n=0.002 * cf)
+    values = ratio_from_caps.read_values(as_lines(rows))
+    bare = ratio_from_caps.read_values(as_lines(nominal() + wiring() + unit_wiring()))
+    assert ratio_from_caps.side_caps(values, "n", 0)[1] == ratio_from_caps.side_caps(bare, "n", 0)[1]
+    assert ratio_from_caps.side_caps(values, "p", 16) == ratio_from_caps.side_caps(bare, "p", 16)
+    assert mismatch(rows, code=0) - mismatch(nominal(), code=0) == pytest.approx(-0.20, abs=2e-3)
+    assert mismatch(rows, code=8) - mismatch(nominal(), code=8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_plate_coupling_of_side_p_counts_at_its_code():
+    cf = sizes.cf("typical")
+    rows = nominal() + wiring() + unit_wiring(coupling_narrow3_wide4_p=0.002 * cf)
+    assert mismatch(rows) - mismatch(nominal()) == pytest.approx(0.0, abs=1e-9)
+    rows = nominal() + wiring() + unit_wiring(coupling_wide3_narrow3_p=0.002 * cf)
+    assert mismatch(rows) - mismatch(nominal()) == pytest.approx(0.20, abs=2e-3)
+
+
+def test_plate_pair_reads_in_either_order():
+    rows = nominal() + wiring() + unit_wiring(coupling_narrow0_wide1_n=0.4e-15)
+    swapped = [("coupling_wide1_narrow0_n", value) if name == "coupling_narrow0_wide1_n" else (name, value)
+               for name, value in rows]
+    assert mismatch(swapped, code=16) == mismatch(rows, code=16)
+    with pytest.raises(ratio_from_caps.CapError, match="twice"):
+        ratio_from_caps.read_values(as_lines(rows + [("coupling_wide1_narrow0_n", 0.4e-15)]))
+
+
+@pytest.mark.parametrize("line", [
+    "coupling_narrow0_wide1_n -4e-16",
+    "coupling_narrow0_wide1_n 4e-16fF",
+    "coupling_narrow0_narrow0_n 4e-16",
+    "coupling_narrow0_wide5_n 4e-16",
+    "coupling_narrow0_wide1_q 4e-16",
+])
+def test_garbled_plate_coupling_fails(line):
+    with pytest.raises(ratio_from_caps.CapError):
+        ratio_from_caps.read_values(as_lines(nominal() + wiring()) + [line])
+
+
+def test_missing_plate_coupling_fails(tmp_path):
+    rows = [row for row in nominal() + wiring() + unit_wiring() if row[0] != "coupling_narrow3_wide4_n"]
+    with pytest.raises(ratio_from_caps.CapError, match="pairs"):
+        mismatch(rows)
+    assert run_script(tmp_path, as_lines(rows)).returncode != 0
+
+
+def test_unit_wiring_without_plate_couplings_fails():
+    rows = [row for row in nominal() + wiring() + unit_wiring()
+            if not row[0].startswith(("coupling_wide", "coupling_narrow"))]
+    with pytest.raises(ratio_from_caps.CapError, match="pairs"):
+        mismatch(rows)
