@@ -1,17 +1,23 @@
-* trim bench circuit: the tester through d_cosim, then ripple on the supply and on both inputs
+* trim bench circuit: the tester through d_cosim, then each ripple path in a window of its own
 .include spice/mudth.spice
 
-* 50 mVpp at 1 MHz on the supply and the input common mode from 14 us, and a 50 mV
-* common-mode input step at 13 us
-.param ripple_start=14u ripple_peak=25m cm_step_time=13u cm_step=50m
+* After the trim, a 50 mV common-mode input step at cm_step_time, then 50 mVpp at 1 MHz on the
+* input common mode from cm_ripple_start, on the supply as well from supply_ripple_start, and on the
+* supply alone from cm_ripple_stop. Each window of held samples starts 1 us after the change before
+* it (trim_control.inc).
+.param ripple_peak=25m cm_step=50m
+.param cm_step_time=11u cm_ripple_start=13u supply_ripple_start=15u cm_ripple_stop=17u
 vsup vdd_dc 0 {vdd}
-vsup_ripple vdd_pin vdd_dc sin(0 {ripple_peak} 1meg {ripple_start})
+vsup_ripple vdd_pin vdd_dc sin(0 {ripple_peak} 1meg {supply_ripple_start})
 vsense vdd_pin vdd 0
 
+* the ripple stops after whole periods, where a second sine of opposite sign cancels it
 vinp_src vinp_dc 0 pwl(0 {vcmi_level} {cm_step_time} {vcmi_level} {cm_step_time+1n} {vcmi_level+cm_step})
-vinp_ripple vinp_s vinp_dc sin(0 {ripple_peak} 1meg {ripple_start})
+vinp_ripple vinp_on vinp_dc sin(0 {ripple_peak} 1meg {cm_ripple_start})
+vinp_ripple_stop vinp_s vinp_on sin(0 {-ripple_peak} 1meg {cm_ripple_stop})
 vinn_src vinn_dc 0 pwl(0 {vcmi_level} {cm_step_time} {vcmi_level} {cm_step_time+1n} {vcmi_level+cm_step})
-vinn_ripple vinn_s vinn_dc sin(0 {ripple_peak} 1meg {ripple_start})
+vinn_ripple vinn_on vinn_dc sin(0 {ripple_peak} 1meg {cm_ripple_start})
+vinn_ripple_stop vinn_s vinn_on sin(0 {-ripple_peak} 1meg {cm_ripple_stop})
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 

@@ -4,11 +4,11 @@
 set num_threads=1
 save v(voutp) v(voutn) v(tester_done) v(tester_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.x_p) v(xdut.x_n)
-tran 0.5n 16.5u
+tran 0.5n 19u 0 5n
 let vd_out = v(voutp) - v(voutn)
 
-meas tran done find v(tester_done) at=16.4u
-meas tran fault find v(tester_fault) at=16.4u
+meas tran done find v(tester_done) at=10.9u
+meas tran fault find v(tester_fault) at=10.9u
 if done < 0.5
   echo "error: the tester sequence did not finish"
   quit 1
@@ -26,40 +26,54 @@ meas tran fgmt_x_n_code_start find v(xdut.x_n) at=7715n
 * code from the trim pins
 let code = 0
 let weight = 16
-meas tran bit4 find v(trim4) at=16.4u
-meas tran bit3 find v(trim3) at=16.4u
-meas tran bit2 find v(trim2) at=16.4u
-meas tran bit1 find v(trim1) at=16.4u
-meas tran bit0 find v(trim0) at=16.4u
+meas tran bit4 find v(trim4) at=10.9u
+meas tran bit3 find v(trim3) at=10.9u
+meas tran bit2 find v(trim2) at=10.9u
+meas tran bit1 find v(trim1) at=10.9u
+meas tran bit0 find v(trim0) at=10.9u
 let half = 0.8
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 echo "code = $&code"
 echo "$&code" > trim_code.txt
 
-* floor window: samples 55 to 64, no ripple; ripple window: samples 72 to 81
+* Held samples 90 ns after hold edges: the floor after the common-mode step, then the common-mode
+* ripple, both ripples and the supply ripple alone, five samples (one ripple period) each. echo keeps
+* six digits, so each sample is written less the first floor sample, which resolves a nanovolt.
 shell rm -f ripple_samples.txt
-let k = 55
-while k < 65
-  let read = 95.25n + k*200n + 90n
-  meas tran held find vd_out at=$&read
-  echo "floor $&read $&held" >> ripple_samples.txt
-  let k = k + 1
-end
-let k = 72
-while k < 82
-  let read = 95.25n + k*200n + 90n
-  meas tran held find vd_out at=$&read
-  echo "ripple $&read $&held" >> ripple_samples.txt
-  let k = k + 1
+let reference_read = 95.25n + 60*200n + 90n
+meas tran reference find vd_out at=$&reference_read
+let window = 0
+while window < 4
+  let first = 60 + 10*window
+  let k = first
+  while k < first + 5
+    let read = 95.25n + k*200n + 90n
+    meas tran held find vd_out at=$&read
+    let relative = held - reference
+    if window = 0
+      echo "floor $&read $&relative" >> ripple_samples.txt
+    end
+    if window = 1
+      echo "cm $&read $&relative" >> ripple_samples.txt
+    end
+    if window = 2
+      echo "both $&read $&relative" >> ripple_samples.txt
+    end
+    if window = 3
+      echo "supply $&read $&relative" >> ripple_samples.txt
+    end
+    let k = k + 1
+  end
+  let window = window + 1
 end
 
-* common-mode step: samples 62 to 64 before it, 67 to 69 after it
+* common-mode step: samples 52 to 54 before it, 57 to 59 after it
 let before = 0
 let after = 0
 let k = 0
 while k < 3
-  let read_before = 95.25n + (62 + k)*200n + 90n
-  let read_after = 95.25n + (67 + k)*200n + 90n
+  let read_before = 95.25n + (52 + k)*200n + 90n
+  let read_after = 95.25n + (57 + k)*200n + 90n
   meas tran held_before find vd_out at=$&read_before
   meas tran held_after find vd_out at=$&read_after
   let before = before + held_before/3

@@ -3,7 +3,7 @@
 
 .model tester_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tester/mudth_tester.vvp"]
 atester [d_restart d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d_meter12 d_meter11 d_meter10 d_meter9 d_meter8 d_meter7 d_meter6 d_meter5 d_meter4 d_meter3 d_meter2 d_meter1 d_meter0]
-+ [d_test_en d_test_side d_test_sel d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done d_fault d_status3 d_status2 d_status1 d_status0
++ [d_strobe d_test_en d_test_side d_test_sel d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done d_fault d_status3 d_status2 d_status1 d_status0
 + d_dac16 d_dac15 d_dac14 d_dac13 d_dac12 d_dac11 d_dac10 d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] tester_cosim
 
 * restart held low
@@ -50,37 +50,46 @@ bdac vtest_dac 0 V = 0.8 + 12.5e-6*(-65536*V(dac16) + 32768*V(dac15) + 16384*V(d
 + + 32*V(dac5) + 16*V(dac4) + 8*V(dac3) + 4*V(dac2) + 2*V(dac1) + V(dac0))
 rdac vtest_dac vtest 100
 
-* The adc_bridge passes the meter on only at analog time points, so a reading holds the output of the
-* last time point before it. A corner 0.1 ns before every reading (13 ns past each 20 ns, where the
-* tester reads) puts a time point there, so every reading sees the output at the same place in its step.
-vreadings readings 0 pulse(0 1 12.9n 10p 10p 5n 20n)
-rreadings readings 0 1meg
+* The tester changes its outputs only at 0, 7, 11 and 15 ns past each 20 ns. This pulse puts a corner of
+* the analog time axis at each, so a time step never reaches past an output of the tester, which the
+* Icarus shim can't take back (it stops with "time reversal").
+vtester_grid tester_grid 0 pulse(0 1 0 7n 4n 4n 20n)
+rtester_grid tester_grid 0 1meg
 
-* meter of voutp - voutn, 20 bits of 2 uV, offset binary
+* meter's sample-and-hold, tracking while strobe is high: the held value is the output where strobe
+* falls, a corner of the analog time axis, and the bits stand still from there to the reading 2 ns later
+.model tester_strobe dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
+astrobe [d_strobe] [strobe] tester_strobe
+bmeter_in meter_in 0 V = V(voutp, voutn)
+.model tester_track aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=1 log=TRUE)
+atrack strobe meter_in meter_held tester_track
+chold meter_held 0 1p
+
+* meter of the held voutp - voutn, 20 bits of 2 uV, offset binary
 .func meter_count(v) {max(0, min(1048575, floor(v/2e-6 + 524288.5)))}
-* The bits swing 0.1 uV, under vntol, so a bit that flips between Newton iterations does not hold back
-* convergence. At 1 V each flip cost an extra iteration.
-.func meter_bit(v, k) {1e-7*(floor(meter_count(v)/pow(2, k)) - 2*floor(meter_count(v)/pow(2, k + 1)))}
-bmeter19 meter19 0 V = meter_bit(V(voutp, voutn), 19)
-bmeter18 meter18 0 V = meter_bit(V(voutp, voutn), 18)
-bmeter17 meter17 0 V = meter_bit(V(voutp, voutn), 17)
-bmeter16 meter16 0 V = meter_bit(V(voutp, voutn), 16)
-bmeter15 meter15 0 V = meter_bit(V(voutp, voutn), 15)
-bmeter14 meter14 0 V = meter_bit(V(voutp, voutn), 14)
-bmeter13 meter13 0 V = meter_bit(V(voutp, voutn), 13)
-bmeter12 meter12 0 V = meter_bit(V(voutp, voutn), 12)
-bmeter11 meter11 0 V = meter_bit(V(voutp, voutn), 11)
-bmeter10 meter10 0 V = meter_bit(V(voutp, voutn), 10)
-bmeter9 meter9 0 V = meter_bit(V(voutp, voutn), 9)
-bmeter8 meter8 0 V = meter_bit(V(voutp, voutn), 8)
-bmeter7 meter7 0 V = meter_bit(V(voutp, voutn), 7)
-bmeter6 meter6 0 V = meter_bit(V(voutp, voutn), 6)
-bmeter5 meter5 0 V = meter_bit(V(voutp, voutn), 5)
-bmeter4 meter4 0 V = meter_bit(V(voutp, voutn), 4)
-bmeter3 meter3 0 V = meter_bit(V(voutp, voutn), 3)
-bmeter2 meter2 0 V = meter_bit(V(voutp, voutn), 2)
-bmeter1 meter1 0 V = meter_bit(V(voutp, voutn), 1)
-bmeter0 meter0 0 V = meter_bit(V(voutp, voutn), 0)
-.model tester_meter_bit adc_bridge(in_low=0.5e-7 in_high=0.5e-7 rise_delay=10p fall_delay=10p)
+* The bits swing 1 V. At 0.1 uV, under vntol, Newton accepted time points whose bits still held the
+* count of the time point before, up to 927 counts away in test mode.
+.func meter_bit(v, k) {floor(meter_count(v)/pow(2, k)) - 2*floor(meter_count(v)/pow(2, k + 1))}
+bmeter19 meter19 0 V = meter_bit(V(meter_held), 19)
+bmeter18 meter18 0 V = meter_bit(V(meter_held), 18)
+bmeter17 meter17 0 V = meter_bit(V(meter_held), 17)
+bmeter16 meter16 0 V = meter_bit(V(meter_held), 16)
+bmeter15 meter15 0 V = meter_bit(V(meter_held), 15)
+bmeter14 meter14 0 V = meter_bit(V(meter_held), 14)
+bmeter13 meter13 0 V = meter_bit(V(meter_held), 13)
+bmeter12 meter12 0 V = meter_bit(V(meter_held), 12)
+bmeter11 meter11 0 V = meter_bit(V(meter_held), 11)
+bmeter10 meter10 0 V = meter_bit(V(meter_held), 10)
+bmeter9 meter9 0 V = meter_bit(V(meter_held), 9)
+bmeter8 meter8 0 V = meter_bit(V(meter_held), 8)
+bmeter7 meter7 0 V = meter_bit(V(meter_held), 7)
+bmeter6 meter6 0 V = meter_bit(V(meter_held), 6)
+bmeter5 meter5 0 V = meter_bit(V(meter_held), 5)
+bmeter4 meter4 0 V = meter_bit(V(meter_held), 4)
+bmeter3 meter3 0 V = meter_bit(V(meter_held), 3)
+bmeter2 meter2 0 V = meter_bit(V(meter_held), 2)
+bmeter1 meter1 0 V = meter_bit(V(meter_held), 1)
+bmeter0 meter0 0 V = meter_bit(V(meter_held), 0)
+.model tester_meter_bit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
 ameter [meter19 meter18 meter17 meter16 meter15 meter14 meter13 meter12 meter11 meter10 meter9 meter8 meter7 meter6 meter5 meter4 meter3 meter2 meter1 meter0]
 + [d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d_meter12 d_meter11 d_meter10 d_meter9 d_meter8 d_meter7 d_meter6 d_meter5 d_meter4 d_meter3 d_meter2 d_meter1 d_meter0] tester_meter_bit

@@ -16,7 +16,7 @@ module model_rig #(
   input real vinn,
   input wire clk,
   output real vd,
-  output wire [30:0] pins
+  output wire [31:0] pins
 );
   localparam real DacLsb = 12.5e-6;
   localparam real MeterLsb = 2.0e-6;

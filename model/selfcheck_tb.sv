@@ -25,7 +25,7 @@ module selfcheck_tb #(
   for (genvar index = 0; index < TrimCases; index++) begin : trim_case
     localparam real Offset = (index % 2 == 0) ? -0.25 : 0.25;
     localparam real Steps = FirstCode + index / 2 - MidCode + Offset;
-    wire [30:0] pins;
+    wire [31:0] pins;
     real vd;
 
     model_rig #(.CsScaleP(1.0 + Steps * NominalLsb), .Report(1'b0)) rig (
@@ -58,7 +58,7 @@ module selfcheck_tb #(
   end
 
   // parts to refuse: T2 held open, a stuck meter, and T1 held open so the Cs ramp has zero slope
-  wire [30:0] open_t2_pins, stuck_pins, zero_slope_pins;
+  wire [31:0] open_t2_pins, stuck_pins, zero_slope_pins;
   real open_t2_vd, stuck_vd, zero_slope_vd;
 
   model_rig #(.CsScaleP(1.0 + 3.0 * NominalLsb), .T2Open(1'b1), .Report(1'b0)) open_t2 (
@@ -86,7 +86,7 @@ module selfcheck_tb #(
     if (zero_slope_pins[27:23] !== MidCode)
       zero_slope_written = 1'b1;
 
-  task automatic judge_refusal(input string name, input logic [30:0] pins, input bit written, inout int failures);
+  task automatic judge_refusal(input string name, input logic [31:0] pins, input bit written, inout int failures);
     bit refused;
     refused = pins[21] === 1'b1 && pins[20:17] != 0 && pins[27:23] === MidCode && !written;
     if (!refused) begin

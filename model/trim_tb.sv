@@ -12,10 +12,12 @@ module trim_tb #(
   parameter real Vdd = 1.8,
   parameter real RipplePeak = 25.0e-3,
   parameter real RippleHz = 1.0e6,
-  parameter real RippleStartNs = 14000.0,
-  parameter real CmStepNs = 13000.0,
+  parameter real CmStepNs = 11000.0,
+  parameter real CmRippleStartNs = 13000.0,
+  parameter real SupplyRippleStartNs = 15000.0,
+  parameter real CmRippleStopNs = 17000.0,
   parameter real CmStep = 50.0e-3,
-  parameter real EndNs = 16500.0,
+  parameter real EndNs = 19000.0,
   parameter bit Record = 1'b1,
   parameter real ModelStepNs = 0.25,
   parameter bit Report = 1'b1
@@ -28,7 +30,7 @@ module trim_tb #(
   real vinn = Vcmi;
   real vd;
   wire clk;
-  wire [30:0] pins;
+  wire [31:0] pins;
   wire done = pins[22];
   wire fault = pins[21];
   wire [3:0] status = pins[20:17];
@@ -41,25 +43,25 @@ module trim_tb #(
 
   sample_clock clock (.clk(clk));
 
-  // ripple on the supply and on both inputs, common-mode step on both inputs
-  function automatic real ripple(input realtime now);
-    return (now < RippleStartNs) ? 0.0 : RipplePeak * $sin(2.0 * Pi * RippleHz * (now - RippleStartNs) * 1.0e-9);
+  // common-mode step, then ripple on both inputs, on the supply as well, and on the supply alone
+  function automatic real ripple(input realtime now, input realtime start, input realtime stop);
+    return (now < start || now >= stop) ? 0.0 : RipplePeak * $sin(2.0 * Pi * RippleHz * (now - start) * 1.0e-9);
   endfunction
 
   // updated halfway between the model's steps
   initial begin
     #(ModelStepNs / 2.0);
     forever begin
-      vdd = Vdd + ripple($realtime);
-      vinp = Vcmi + (($realtime > CmStepNs) ? CmStep : 0.0) + ripple($realtime);
+      vdd = Vdd + ripple($realtime, SupplyRippleStartNs, EndNs + 1.0);
+      vinp = Vcmi + (($realtime > CmStepNs) ? CmStep : 0.0) + ripple($realtime, CmRippleStartNs, CmRippleStopNs);
       vinn = vinp;
       #(ModelStepNs);
     end
   end
 
-  // held samples 90 ns after the hold edge: floor window 55 to 64, ripple window 72 to 81
+  // held samples 90 ns after the hold edge, one ripple period a window
   task automatic record(input int fd, input string window, input int first);
-    for (int k = first; k < first + 10; k++) begin
+    for (int k = first; k < first + 5; k++) begin
       #(95.25 + k * 200.0 + 90.0 - $realtime);
       $fdisplay(fd, "%s %.6e %.9e", window, $realtime * 1.0e-9, vd);
     end
@@ -75,8 +77,10 @@ module trim_tb #(
       fd = $fopen(samples, "w");
       if (fd == 0)
         $fatal(1, "cannot write %s", samples);
-      record(fd, "floor", 55);
-      record(fd, "ripple", 72);
+      record(fd, "floor", 60);
+      record(fd, "cm", 70);
+      record(fd, "both", 80);
+      record(fd, "supply", 90);
       $fclose(fd);
     end
     #(EndNs - $realtime);

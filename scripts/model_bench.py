@@ -155,9 +155,16 @@ def ripple(samples):
 
 
 def check_floor(result, who):
-    if result["ripple_uv"] < result["floor_uv"] * 10 ** (FLOOR_MARGIN_DB / 20):
-        raise BenchError(f"{who}: ripple {result['ripple_uv']:.4g} uV is within {FLOOR_MARGIN_DB} dB of "
-                         f"the floor {result['floor_uv']:.4g} uV")
+    for path in ripple_dft.PATHS:
+        held = result[f"ripple_{path}_uv"]
+        if held < result["floor_uv"] * 10 ** (FLOOR_MARGIN_DB / 20):
+            raise BenchError(f"{who}: {path} ripple {held:.4g} uV is within {FLOOR_MARGIN_DB} dB of "
+                             f"the floor {result['floor_uv']:.4g} uV")
+
+
+def agreement(model, transistors):
+    """Model less transistor rejection of each ripple path, in dB."""
+    return {path: model[f"rejection_{path}_db"] - transistors[f"rejection_{path}_db"] for path in ripple_dft.PATHS}
 
 
 def parameters(header, netlist, out):
@@ -207,17 +214,16 @@ def agreement_bench(header, netlist, folder):
     except trim_figures.TrimError as error:
         raise BenchError(f"transistor trim: {error}")
     check_floor(transistors, "transistors")
-    return {
-        "agreement_db": abs(model_ripple["rejection_db"] - transistors["rejection_db"]),
-        "model_rejection_db": model_ripple["rejection_db"],
-        "transistor_rejection_db": transistors["rejection_db"],
-        "model_ripple_uv": model_ripple["ripple_uv"],
-        "transistor_ripple_uv": transistors["ripple_uv"],
-        "model_floor_uv": model_ripple["floor_uv"],
-        "transistor_floor_uv": transistors["floor_uv"],
-        "model_code": model["model_code"],
-        "transistor_residual_pct": transistors["residual_pct"],
-    }
+    result = {}
+    for path, difference in agreement(model_ripple, transistors).items():
+        result[f"model_rejection_{path}_db"] = model_ripple[f"rejection_{path}_db"]
+        result[f"transistor_rejection_{path}_db"] = transistors[f"rejection_{path}_db"]
+        result[f"agreement_{path}_db"] = abs(difference)
+    result["model_floor_uv"] = model_ripple["floor_uv"]
+    result["transistor_floor_uv"] = transistors["floor_uv"]
+    result["model_code"] = model["model_code"]
+    result["transistor_residual_pct"] = transistors["residual_pct"]
+    return result
 
 
 def main(argv=None):
@@ -244,6 +250,10 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    # one agreement_db a path, so that the row judges each
+    for path in ripple_dft.PATHS:
+        if f"agreement_{path}_db" in result:
+            print(f"agreement_db = {result[f'agreement_{path}_db']:.6g}")
     return 0
 
 

@@ -131,6 +131,12 @@ def side_ratio(values, side, code):
     return cs / cf
 
 
+def ratio_error(values, side, code):
+    """e = 2(Cs - Cf)/(Cs + Cf) of one side, the quantity that the FGMT reads."""
+    cs, cf = side_caps(values, side, code)
+    return 2 * (cs - cf) / (cs + cf)
+
+
 def ratio_mismatch(values, code):
     """Returns (ratio_p, ratio_n, dR in percent) with side n at code."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**BITS:

@@ -50,22 +50,38 @@ def tone_amplitude(samples, frequency):
     return 2.0 * math.hypot(real, imaginary) / len(samples)
 
 
-def figures(windows, frequency, ripple_peak):
-    for name in ("floor", "ripple"):
+# the paths of ripple, each in its own window of the record
+PATHS = ("supply", "cm", "both")
+
+
+def figures(windows, frequency, ripple_peak, paths=PATHS):
+    """Floor, and the rejection and held ripple of each path, from windows of equal length."""
+    for name in ("floor",) + tuple(paths):
         if name not in windows:
             raise RecordError(f"no '{name}' window in the record")
-    if len(windows["floor"]) != len(windows["ripple"]):
-        raise RecordError("the floor and ripple windows differ in length")
-    ripple = tone_amplitude(windows["ripple"], frequency)
-    floor = tone_amplitude(windows["floor"], frequency)
-    # below a nanovolt the record holds only rounding, not a rejected ripple
-    if ripple < 1e-9:
-        raise RecordError("no ripple in the held output")
-    return {
-        "rejection_db": 20.0 * math.log10(ripple_peak / ripple),
-        "ripple_uv": ripple * 1e6,
-        "floor_uv": floor * 1e6,
-    }
+    result = {"floor_uv": tone_amplitude(windows["floor"], frequency) * 1e6}
+    for path in paths:
+        if len(windows[path]) != len(windows["floor"]):
+            raise RecordError(f"the floor and {path} windows differ in length")
+        ripple = tone_amplitude(windows[path], frequency)
+        # below a nanovolt the record holds only rounding, not a rejected ripple
+        if ripple < 1e-9:
+            raise RecordError(f"no ripple in the held output of the {path} window")
+        result[f"rejection_{path}_db"] = 20.0 * math.log10(ripple_peak / ripple)
+        result[f"ripple_{path}_uv"] = ripple * 1e6
+    return result
+
+
+def rejections(result, paths=PATHS):
+    return [result[f"rejection_{path}_db"] for path in paths]
+
+
+def print_figures(result, paths=PATHS, digits=4):
+    """Every figure, then rejection_db once for each path, so that a row on it judges them all."""
+    for name, value in result.items():
+        print(f"{name} = {value:.{digits}f}")
+    for value in rejections(result, paths):
+        print(f"rejection_db = {value:.{digits}f}")
 
 
 def main(argv=None):
@@ -80,8 +96,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"ripple_dft: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(result)
     return 0
 
 

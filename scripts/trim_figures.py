@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the trim bench from the files its deck writes in the run folder:
-ratio mismatch after trim and at mid code from the MIM values, the rejection
-and floor of the held-sample DFT, and the FGMT's error on e_p - e_n."""
+ratio mismatch after trim and at mid code from the MIM values, the rejection of
+each ripple path and the floor of the held-sample DFT, and the FGMT's error on
+e_p - e_n against the same difference from the MIM values."""
 import argparse
 import math
 import os
@@ -65,6 +66,8 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         code = read_code(os.path.join(folder, "trim_code.txt"))
         _, _, residual = ratio_from_caps.ratio_mismatch(values, code)
         _, _, mid_code = ratio_from_caps.ratio_mismatch(values, SIDE_P_CODE)
+        caps_error = 100 * (ratio_from_caps.ratio_error(values, "p", SIDE_P_CODE)
+                            - ratio_from_caps.ratio_error(values, "n", SIDE_P_CODE))
         ripple = ripple_dft.figures(ripple_dft.read_windows(os.path.join(folder, "ripple_samples.txt")),
                                     frequency, ripple_peak)
         with open(os.path.join(folder, "run.log")) as handle:
@@ -76,7 +79,7 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         "residual_signed_pct": residual,
         "mid_code_pct": abs(mid_code),
         "mid_code_signed_pct": mid_code,
-        "fgmt_error_pct": error_p - error_n - mid_code,
+        "fgmt_error_pct": error_p - error_n - caps_error,
     }
     result.update(ripple)
     return result
@@ -91,8 +94,7 @@ def main(argv=None):
     except TrimError as error:
         print(f"trim_figures: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6f}")
+    ripple_dft.print_figures(result, digits=6)
     return 0
 
 

@@ -2,12 +2,14 @@
 
 // d_cosim takes one input and one output vector, each packed in port order (MSB first on the bench):
 // inputs = {restart, meter[19:0]},
-// pins = {test_en, test_side, test_sel, trim[4:0], done, fault, status[3:0], dac[16:0]}.
+// pins = {strobe, test_en, test_side, test_sel, trim[4:0], done, fault, status[3:0], dac[16:0]}.
 // dac is a two's complement code around the bench's idle level of vtest (vcmi), because d_cosim holds
 // every output at zero through the operating point and until the first change of the vector.
 // Every phase starts 15 ns past a multiple of 20 ns, so each reading falls 2 ns before an edge of the
 // bench's 5 MHz clock (95 ns + k*100 ns), and the two plates' triangles start 1000 ns apart. The clock's
 // feedthrough then lands on the same readings of both plates and cancels in e.
+// strobe tracks the meter's sample-and-hold for TrackNs and holds HoldNs before each reading, so every
+// reading is the output at one instant of its step and the meter's bits stand still when it is taken.
 // Test mode is entered only at StartNs plus whole clock periods, where clk is high, so every side starts
 // from track with x at vcmx and f at vcmo.
 module mudth_tester #(
@@ -19,6 +21,8 @@ module mudth_tester #(
   parameter real SelectNs = 280.0,
   parameter real StepNs = 20.0,
   parameter real LeadNs = 2.0,
+  parameter real TrackNs = 4.0,
+  parameter real HoldNs = 2.0,
   parameter int DriftSteps = 6,
   parameter int RampSteps = 18,
   parameter int SkipSteps = 3,
@@ -32,7 +36,7 @@ module mudth_tester #(
 ) (
   input wire restart,
   input wire [fgmt_calc::MeterBits-1:0] meter,
-  output wire [30:0] pins
+  output wire [31:0] pins
 );
   import fgmt_calc::*;
 
@@ -40,6 +44,7 @@ module mudth_tester #(
   localparam int RampStart = -(RampSteps - 1) * StepCodes / 2;
   localparam real Expected = Gain * StepCodes * DacLsb / MeterLsb;
 
+  logic strobe = 1'b0;
   logic test_en = 1'b0;
   logic test_side = 1'b0;
   logic test_sel = 1'b0;
@@ -49,7 +54,7 @@ module mudth_tester #(
   logic [3:0] status_pins = 4'd0;
   logic [DacBits-1:0] dac = '0;
 
-  assign pins = {test_en, test_side, test_sel, trim, done, fault, status_pins, dac};
+  assign pins = {strobe, test_en, test_side, test_sel, trim, done, fault, status_pins, dac};
 
   real drift, cs_up, cs_down, cf_up, cf_down;
   real error_p, error_n_mid, error_n_code, step;
@@ -61,7 +66,11 @@ module mudth_tester #(
 
   // one meter reading per DAC step, at the same place near the end of every step
   task automatic take_reading(input string phase, input int index, output logic [MeterBits-1:0] reading);
-    #(StepNs - LeadNs);
+    #(StepNs - LeadNs - HoldNs - TrackNs);
+    strobe = 1'b1;
+    #(TrackNs);
+    strobe = 1'b0;
+    #(HoldNs);
     reading = meter;
     if (Trace)
       $display("fgmt_trace %s %0d %.1f %.1f", phase, index, $realtime, reading_value(reading));
@@ -281,6 +290,7 @@ module mudth_tester #(
   endtask
 
   task automatic rest();
+    strobe = 1'b0;
     test_en = 1'b0;
     test_side = 1'b0;
     test_sel = 1'b0;

@@ -106,10 +106,23 @@ def test_code_steps_needs_every_code():
         model_bench.code_steps(figures, "run")
 
 
+def paths(supply, cm, both, floor):
+    return {"ripple_supply_uv": supply, "ripple_cm_uv": cm, "ripple_both_uv": both, "floor_uv": floor}
+
+
 def test_floor_margin():
-    model_bench.check_floor({"ripple_uv": 40.0, "floor_uv": 12.0}, "run")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.check_floor({"ripple_uv": 40.0, "floor_uv": 13.0}, "run")
+    model_bench.check_floor(paths(40.0, 50.0, 60.0, 12.0), "run")
+    # the path nearest the floor fails, whichever it is
+    for held in (paths(40.0, 50.0, 60.0, 13.0), paths(60.0, 40.0, 50.0, 13.0), paths(60.0, 50.0, 40.0, 13.0)):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.check_floor(held, "run")
+
+
+def test_agreement_of_each_path_keeps_its_sign():
+    model = {"rejection_supply_db": 70.0, "rejection_cm_db": 60.0, "rejection_both_db": 58.0}
+    transistors = {"rejection_supply_db": 66.0, "rejection_cm_db": 61.5, "rejection_both_db": 58.0}
+    assert model_bench.agreement(model, transistors) == {"supply": 4.0, "cm": -1.5, "both": 0.0}
+    assert model_bench.agreement(transistors, model) == {"supply": -4.0, "cm": 1.5, "both": 0.0}
 
 
 def test_skew_mim_lands_inside_the_array():

@@ -19,7 +19,7 @@ module fgmt_plant #(
   parameter real DacLsb = 12.5e-6,
   parameter real MeterLsb = 2.0e-6
 ) (
-  input wire [30:0] pins,
+  input wire [31:0] pins,
   output logic [fgmt_calc::MeterBits-1:0] meter = 2**(fgmt_calc::MeterBits-1)
 );
   localparam real Vcmx = 0.6;

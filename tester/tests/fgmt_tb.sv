@@ -17,7 +17,7 @@ module fgmt_case #(
   output logic written = 1'b0
 );
   wire [fgmt_calc::MeterBits-1:0] meter;
-  wire [30:0] pins;
+  wire [31:0] pins;
 
   mudth_tester #(.Report(1'b0)) tester (.restart(1'b0), .meter(meter), .pins(pins));
 

@@ -8,11 +8,11 @@ module reset_tb #(
   localparam real StepF = 1.87e-15;
   // inside the Cs triangle of side n at mid code
   localparam real InterruptNs = 5105.0;
-  localparam logic [30:0] Idle = {3'b000, 5'd16, 1'b0, 1'b0, 4'd0, 17'd0};
+  localparam logic [31:0] Idle = {1'b0, 3'b000, 5'd16, 1'b0, 1'b0, 4'd0, 17'd0};
 
   logic restart = 1'b0;
   wire [fgmt_calc::MeterBits-1:0] meter;
-  wire [30:0] pins;
+  wire [31:0] pins;
 
   mudth_tester #(.Report(1'b0)) tester (.restart(restart), .meter(meter), .pins(pins));
 
@@ -53,7 +53,7 @@ module reset_tb #(
 
   // pin changes of every run, in time from its own start
   real first_times[$], cut_times[$], second_times[$];
-  logic [30:0] first_values[$], cut_values[$], second_values[$];
+  logic [31:0] first_values[$], cut_values[$], second_values[$];
 
   always @(pins)
     if (restart === 1'b0 && $realtime > origin) begin
