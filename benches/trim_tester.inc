@@ -56,8 +56,9 @@ rdac vtest_dac vtest 100
 vtester_grid tester_grid 0 pulse(0 1 0 7n 4n 4n 20n)
 rtester_grid tester_grid 0 1meg
 
-* meter's sample-and-hold, tracking while strobe is high: the held value is the output where strobe
-* falls, a corner of the analog time axis, and the bits stand still from there to the reading 2 ns later
+* meter's sample-and-hold, tracking while strobe is high (7 to 11 ns past each 20 ns): the held value is
+* the output where strobe falls, a corner of the analog time axis, and the bits stand still from there
+* to the reading at 13 ns
 .model tester_strobe dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
 astrobe [d_strobe] [strobe] tester_strobe
 bmeter_in meter_in 0 V = V(voutp, voutn)

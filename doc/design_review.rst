@@ -167,3 +167,88 @@ found the case of DR-13 on the other loop. In test mode the common-mode margin s
 while the differential margin falls from 82.7° in hold to 65.4° (tt, 125 C, side n under test at the
 top of the ramp), still above 60°. The locked rows ``dm_phase_margin`` and ``cm_phase_margin`` take the
 worst of the five states that stab visits, and the bench prints which state sets each figure.
+
+Third review
+------------
+
+The review of the built design read the netlists and the measurement code and ran held-out cases
+(DR-19 to DR-21). The plan then gained the whole macro's layout, floorplan and coupling budget, which
+one more reviewer worked through by hand (DR-14 to DR-18 and DR-22). DR-14 to DR-19 are cases for the
+cells and the assembly still to be drawn, and no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The coupling budget summed static vdd nets with the rising phase lines and left out the
+       falling ones. A net counts by how far it moves between S2's opening and the reading, so
+       2 fF of vdd strap traded for 2 fF of φ2 coupling read 0 and give 25 µV.
+     - serious
+     - Three groups (static, rising, falling), each ΔC·(V at the reading - V at S2's opening).
+     - not covered yet: a tested coupling measurement on the extracted macro, which comes with
+       the assembly
+   * - DR-15
+     - The allowances were not in the rejection sum, which then reaches about 53 µV (53.5 dB).
+     - serious
+     - Allowances worked back from the sum: 0.3 fF a group, 1 fF of ΔP, 0.3 fF of output to x.
+     - not covered yet: the same coupling measurement
+   * - DR-16
+     - S2 carries about 0.3 µA of ripple current in track, so a minimum-length S2 (1.6 % σ of
+       resistance) and vcmx fed from one edge add 17 and 7 µV that the trim can't correct.
+     - serious
+     - S2's length and area set for under 2 µV at 3σ of R·Cs mismatch, and the references fed as
+       a mirrored star from centre pins.
+     - not covered yet: th_switches' own row once drawn, and the floorplan
+   * - DR-17
+     - Side n's trim lines change with the code while side p's ties have no mirror, so a 10 µm
+       run beside x_n (0.4 fF, 5 µV) comes and goes with the code.
+     - serious
+     - Side p's ties from identical drivers routed as mirror images, coupling taken at codes 0,
+       15, 16 and 31.
+     - not covered yet: the coupling measurement at four codes
+   * - DR-18
+     - The macro's only row, rejection at tt, passes with 4 to 14 times every coupling allowance.
+     - serious
+     - A tested coupling measurement that fails above the allowances, and residual_pct on the
+       extracted macro's couplings.
+     - not covered yet: the macro's configuration
+   * - DR-19
+     - The kit's mismatch model moves only vth0 and toxe, so ota_cmdm can't show the input pair's
+       output-conductance mismatch. One input device 2 % long gives g_cd of 9.3e-4 at tt.
+     - serious
+     - g_cd under 1e-4 at every corner with one input device 2 % long, in a row of the project's
+       own.
+     - not covered yet: that row comes with th_ota's rework before it is drawn
+   * - DR-20
+     - Every sign-off trim wrote code 16, so a tester that always writes 16 passed every corner,
+       and the supply and common-mode paths shared one window in which they could cancel (74.5
+       and 80.0 dB alone, 77.3 dB together at ss_hot). The floor printed at 10 nV read 0.
+     - serious
+     - Trims with side p's Cs 1.2 % large and small at every corner. Each path in a window of one
+       whole ripple period that starts 1 µs after the change before it, the floor after the
+       common-mode step, and held samples written to better than a nanovolt.
+     - rows ``residual_side_p_high`` and ``residual_side_p_low`` at every corner; ``trim``
+       prints ``rejection_db`` once for the supply path, the common-mode path and both, all judged
+       by ``rejection``, and ``floor_uv`` (row ``trim_floor``); ``tests/test_ripple_dft.py``
+   * - DR-21
+     - An FGMT error of -0.023 %, inside 0.03 %, moved draw 70001 at ss_cold from its best code 16
+       to 15, and bit 0's step was 0.076 % against 0.108 % across its carry.
+     - moderate
+     - Bit 0 drawn to the common step, the couplings between trim plates counted in the
+       capacitor sums, the meter held at one instant of each step, and Cs ramped before and after
+       Cf so that a drifting follower slope cancels.
+     - ``model_trim`` (rows ``trim_lsb`` and ``trim_dnl``); row ``fgmt_error`` over five draws at
+       every corner; the trims far from mid code; ``doc/failures.rst`` records the cases where the
+       written code was not the best
+   * - DR-22
+     - At 6.5 minutes a trim run, the 33 or more trim runs alone need 215 core-minutes.
+     - moderate
+     - The target is about 2.2 minutes a trim run at ss_cold.
+     - the table of processor time per bench from the CI run in the README
+       (``scripts/bench_times.py``)

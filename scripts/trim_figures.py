@@ -59,7 +59,7 @@ def read_ratio_errors(lines):
     return found["p"], found["n"]
 
 
-def figures(folder, ripple_peak=25e-3, frequency=1e6):
+def figures(folder, ripple_peak=25e-3, frequency=1e6, windows=True):
     try:
         with open(os.path.join(folder, "cap_values.txt")) as handle:
             values = ratio_from_caps.read_values(handle.readlines())
@@ -68,8 +68,10 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         _, _, mid_code = ratio_from_caps.ratio_mismatch(values, SIDE_P_CODE)
         caps_error = 100 * (ratio_from_caps.ratio_error(values, "p", SIDE_P_CODE)
                             - ratio_from_caps.ratio_error(values, "n", SIDE_P_CODE))
-        ripple = ripple_dft.figures(ripple_dft.read_windows(os.path.join(folder, "ripple_samples.txt")),
-                                    frequency, ripple_peak)
+        held = {}
+        if windows:
+            held = ripple_dft.figures(ripple_dft.read_windows(os.path.join(folder, "ripple_samples.txt")),
+                                        frequency, ripple_peak)
         with open(os.path.join(folder, "run.log")) as handle:
             error_p, error_n = read_ratio_errors(handle.readlines())
     except (OSError, ratio_from_caps.CapError, ripple_dft.RecordError) as error:
@@ -81,20 +83,21 @@ def figures(folder, ripple_peak=25e-3, frequency=1e6):
         "mid_code_signed_pct": mid_code,
         "fgmt_error_pct": error_p - error_n - caps_error,
     }
-    result.update(ripple)
+    result.update(held)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--no-ripple", action="store_true", help="a run that stops once the code is written")
     args = parser.parse_args(argv)
     try:
-        result = figures(args.folder)
+        result = figures(args.folder, windows=not args.no_ripple)
     except TrimError as error:
         print(f"trim_figures: {error}", file=sys.stderr)
         return 1
-    ripple_dft.print_figures(result, digits=6)
+    ripple_dft.print_figures(result, paths=() if args.no_ripple else ripple_dft.PATHS, digits=6)
     return 0
 
 

@@ -6,7 +6,7 @@
 // dac is a two's complement code around the bench's idle level of vtest (vcmi), because d_cosim holds
 // every output at zero through the operating point and until the first change of the vector.
 // Every phase starts 15 ns past a multiple of 20 ns, so each reading falls 2 ns before an edge of the
-// bench's 5 MHz clock (95 ns + k*100 ns), and the two plates' triangles start 1000 ns apart. The clock's
+// bench's 5 MHz clock (95 ns + k*100 ns), and the plates' triangles start 1000 ns apart. The clock's
 // feedthrough then lands on the same readings of both plates and cancels in e.
 // strobe tracks the meter's sample-and-hold for TrackNs and holds HoldNs before each reading, so every
 // reading is the output at one instant of its step and the meter's bits stand still when it is taken.
@@ -15,8 +15,8 @@
 module mudth_tester #(
   parameter real StartNs = 1400.0,
   parameter real ClockNs = 200.0,
-  parameter real ExitNs = 400.0,
-  parameter real EntryNs = 155.0,
+  parameter real ExitNs = 380.0,
+  parameter real EntryNs = 175.0,
   parameter real SwitchNs = 160.0,
   parameter real SelectNs = 280.0,
   parameter real StepNs = 20.0,

@@ -114,3 +114,13 @@ def test_fgmt_error_needs_both_sides_once(tmp_path):
     assert trim_figures.main([folder]) == 1
     os.remove(os.path.join(folder, "run.log"))
     assert trim_figures.main([folder]) == 1
+
+
+def test_code_only_run_needs_no_windows(tmp_path, capsys):
+    folder = run_folder(tmp_path, scale_cs_p=1.005, code=21)
+    os.remove(os.path.join(folder, "ripple_samples.txt"))
+    assert trim_figures.main([folder]) == 1
+    capsys.readouterr()
+    assert trim_figures.main([folder, "--no-ripple"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert "residual_pct" in names and "rejection_db" not in names and "floor_uv" not in names

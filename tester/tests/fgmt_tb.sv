@@ -84,8 +84,8 @@ module fgmt_tb;
   fgmt_case #(.CsP(1.0001 * Cf)) near_mid (done[12], fault[12], status[12], code[12], written[12]);
   fgmt_case #(.CsP(1.003 * Cf), .DriftRise(2.0e-9)) drift_rise (done[13], fault[13], status[13], code[13],
                                                                written[13]);
-  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(9093.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
-  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2093.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(9113.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2113.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
 
   task automatic expect_trim(input int index, input string name, input int target);
     check(!fault[index] && status[index] == Ok && code[index] == target, {name, " trims to its code"});
