@@ -17,9 +17,10 @@ Each plate is ramped as a triangle, up over 18 steps of 1750 DAC codes (0.614 V 
 about 0.09 V each way) and back down over the same codes, with the top code held for two steps. The DAC
 steps every 20 ns and the meter is read 2 ns before the next step, at the same place in every step.
 At ss_hot the follower has not quite settled there (the output still moves by up to 0.7 mV/ns), so the
-trim benches put a time point 0.1 ns before every reading. Without it the meter passed on the output
-of whichever time point came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to
-+0.010 % when the largest time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
+meter samples the output on a sample-and-hold that the tester's ``strobe`` opens 4 ns before the
+reading and closes 2 ns before it. Without it the meter passed on the output of whichever time point
+came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to +0.010 % when the largest
+time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
 every leg are left out while the follower catches up, and each leg is fitted by least squares against
 the step index. A single reading that stands more than half a step from the leg's line, and 2.5
 times further than any other reading, is taken as a meter glitch and left out of a second fit
@@ -81,36 +82,36 @@ every fit window except the Cf triangle, which waits 280 ns after ``test_sel`` s
    * - 1400
      - test mode entered in track
      - ``test_en`` = 1, ``test_side`` = 0, ``test_sel`` = 0
-   * - 1715 to 1835
+   * - 1735 to 1855
      - side p drift before
      - ``vtest`` still
-   * - 1995 to 2715
+   * - 2015 to 2735
      - side p Cs triangle
      - ``test_sel`` = 0
-   * - 2995 to 3715
+   * - 3015 to 3735
      - side p Cf triangle
-     - ``test_sel`` = 1 from 2715
-   * - 3875 to 3995
+     - ``test_sel`` = 1 from 2735
+   * - 3895 to 4015
      - side p drift after
      - ``vtest`` still, ``test_sel`` = 0
-   * - 3995 to 4400
+   * - 4015 to 4400
      - normal operation
      - ``test_en`` = 0, ``vtest`` at 0.8 V
-   * - 4400 to 6995
+   * - 4400 to 7015
      - side n at code 16, same phases
      - ``test_en`` = 1, ``test_side`` = 1
-   * - 6995 to 7400
-     - normal operation, first code written at 6995
+   * - 7015 to 7400
+     - normal operation, first code written at 7015
      - ``test_en`` = 0
-   * - 7400 to 9995
+   * - 7400 to 10015
      - side n again at the first code
      - ``test_en`` = 1, ``test_side`` = 1
-   * - 9995
+   * - 10015
      - final code written, test mode released
      - ``test_en`` = 0, ``done`` = 1
 
 Every time is a module parameter (``StartNs``, ``ClockNs``, ``ExitNs``, ``EntryNs``, ``SwitchNs``, ``SelectNs``, ``StepNs``,
-``LeadNs``, ``DriftSteps``, ``RampSteps``, ``SkipSteps``, ``StepCodes``) and can be set at compile time,
+``LeadNs``, ``TrackNs``, ``HoldNs``, ``DriftSteps``, ``RampSteps``, ``SkipSteps``, ``StepCodes``) and can be set at compile time,
 for example ``iverilog -Pmudth_tester.SwitchNs=200.0``. ``RampSteps`` is the length of one leg.
 ``Gain`` (0.94) is the expected output slope over the ramp slope, 2·Cs/(Cs + Cf + Cp). With
 ``-Pmudth_tester.Trace=1`` every reading is printed as a ``fgmt_trace`` line with its phase, step
@@ -172,7 +173,7 @@ Pins
 ----
 
 d_cosim takes one input and one output vector, so the module has the input ports ``restart`` and
-``meter[19:0]`` and the output port ``pins[30:0]``. The input vector holds the input ports in their
+``meter[19:0]`` and the output port ``pins[31:0]``. The input vector holds the input ports in their
 order of declaration. The first node of each vector on the bench is its most significant bit.
 
 .. list-table::
@@ -194,6 +195,9 @@ order of declaration. The first node of each vector on the bench is its most sig
    * - Bits of ``pins``
      - Signal
      - Meaning
+   * - 31
+     - ``strobe``
+     - the meter's sample-and-hold tracks while high
    * - 30
      - ``test_en``
      - test mode
@@ -246,12 +250,17 @@ comes from an adc_bridge on ground, so it stays low.
    * - ``vtest``
      - macro pin, DAC output through 100 Ω
    * - ``voutp``, ``voutn``
-     - meter input, no load
+     - meter input, no load, through a sample-and-hold (1 Ω on, 1 TΩ off, 1 pF) under ``strobe``
+   * - ``tester_grid``
+     - a pulse with a corner wherever the tester can change an output (0, 7, 11 and 15 ns past each
+       20 ns), so that no time step passes one
    * - ``tester_done``, ``tester_fault``, ``tester_status3`` .. ``tester_status0``
      - flags for the bench, 0 or 1 V
 
-The meter's bits are behavioural sources of 0.1 µV, below vntol. At 1 V a bit that flips between
-Newton iterations fails the convergence test, and that cost about 30 % more iterations.
+The meter's bits are behavioural sources of 1 V taken from the held node. At 0.1 µV, below vntol,
+Newton accepted time points whose bits still held the count of the time point before, and a reading
+took the output of whichever time point came last. With the hold the bits flip only while the meter
+tracks, and stand still from the hold to the reading.
 
 d_cosim with Icarus
 -------------------

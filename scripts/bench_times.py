@@ -56,15 +56,17 @@ def main(argv=None):
     rows = []
     try:
         for spec in args.spec:
-            rows += sorted(bench_times(spec).items(), key=lambda item: -item[1][1])
+            config = os.path.basename(os.path.dirname(os.path.abspath(spec)))
+            times = sorted(bench_times(spec).items(), key=lambda item: -item[1][1])
+            rows += [(config, bench, runs, minutes, longest) for bench, (runs, minutes, longest) in times]
     except (OSError, TimesError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
-    print("| Bench | Runs | Minutes | Longest run |")
-    print("|---|---|---|---|")
-    for bench, (runs, minutes, longest) in rows:
-        print(f"| {bench} | {runs} | {minutes:.1f} | {longest:.1f} |")
-    print(f"| all | {sum(row[1][0] for row in rows)} | {sum(row[1][1] for row in rows):.1f} | |")
+    print("| Configuration | Bench | Runs | Minutes | Longest run |")
+    print("|---|---|---|---|---|")
+    for config, bench, runs, minutes, longest in rows:
+        print(f"| {config} | {bench} | {runs} | {minutes:.1f} | {longest:.1f} |")
+    print(f"| all | | {sum(row[2] for row in rows)} | {sum(row[3] for row in rows):.1f} | |")
     return 0
 
 

@@ -36,13 +36,14 @@ def test_longest_run_is_found_in_either_order(tmp_path):
 
 
 def test_table_puts_the_costliest_bench_first(tmp_path, capsys):
-    make_run(tmp_path, "func", "tt", 0, 60)
-    make_run(tmp_path, "trim", "tt", 0, 600)
-    assert bench_times.main([str(tmp_path)]) == 0
+    spec = tmp_path / "mudth" / "spec"
+    make_run(spec, "func", "tt", 0, 60)
+    make_run(spec, "trim", "tt", 0, 600)
+    assert bench_times.main([str(spec)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[2].startswith("| trim | 1 | 10.0 |")
-    assert lines[3].startswith("| func | 1 | 1.0 |")
-    assert lines[-1] == "| all | 2 | 11.0 | |"
+    assert lines[2] == "| mudth | trim | 1 | 10.0 | 10.0 |"
+    assert lines[3] == "| mudth | func | 1 | 1.0 | 1.0 |"
+    assert lines[-1] == "| all | | 2 | 11.0 | |"
 
 
 def test_unfinished_backward_or_missing_runs_fail(tmp_path):

@@ -90,7 +90,9 @@ make check
 
 `make check` needs the project's sign-off command, `signoff`, which is installed on the machine.
 Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending`, which `.ci/run` prints. `make blocks` runs the block benches of
+listed in `signoff/pending`, which `.ci/run` prints with the processor time of each bench
+(`scripts/bench_times.py`, from the times at which signoff wrote each run's command line and log).
+`make blocks` runs the block benches of
 `benches/blocks/` at every corner and keeps their output in `build/blocks/`. `make func-draws` fits
 offset, gain error and aperture delay to the held samples of the functional bench over five mismatch
 draws (seed 1) at tt and at ss_hot, and keeps the record in `build/func_draws/`. `make layout` builds
