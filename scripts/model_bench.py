@@ -250,10 +250,9 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    # one agreement_db a path, so that the row judges each
-    for path in ripple_dft.PATHS:
-        if f"agreement_{path}_db" in result:
-            print(f"agreement_db = {result[f'agreement_{path}_db']:.6g}")
+    # the specification's ripple is on the supply and the input common mode together
+    if "agreement_both_db" in result:
+        print(f"agreement_db = {result['agreement_both_db']:.6g}")
     return 0
 
 
