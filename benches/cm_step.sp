@@ -66,15 +66,23 @@ while run < 3
     alterparam bit0 = 1
   end
   reset
-  tran 0.2n 2.8u
+  * The figures rest on differences under a microvolt, so the step is held to 1 ns between clock
+  * edges. Halving it from there moves them by under 1 % of their margins, and from 2 ns by more.
+  tran 0.2n 2.8u 0 1n
   let vd_out = v(voutp) - v(voutn)
   let x_common = (v(xdut.x_p) + v(xdut.x_n))/2
   let k = 7
   while k < 14
     if k ne 10
       let read = 95.25n + k*200n + 90n
+      let held = 1e9
+      let x_held = 1e9
       meas tran held find vd_out at=$&read
       meas tran x_held find x_common at=$&read
+      if held > 1e8 or x_held > 1e8
+        echo "error: no held sample at $&read for code $&code"
+        quit 1
+      end
       echo "$&code $&k $&held $&x_held" >> cm_samples.txt
     end
     let k = k + 1

@@ -18,7 +18,7 @@ xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vinp_s) v(vinn_s) v(vdd_pin) i(vsense)
-tran 0.2n 4.9u
+tran 0.2n 4.9u 0 2n
 let vd_out = v(voutp) - v(voutn)
 let vd_in = v(vinp_s) - v(vinn_s)
 
@@ -30,8 +30,14 @@ let k = first
 while k < first + count
   let edge = 95n + k*200n + 0.25n
   let read = edge + 90n
+  let vin_k = 1e9
+  let vout_k = 1e9
   meas tran vin_k find vd_in at=$&edge
   meas tran vout_k find vd_out at=$&read
+  if vin_k > 1e8 or vout_k > 1e8
+    echo "error: no held sample at $&edge"
+    quit 1
+  end
   let err = abs(vout_k - vin_k)
   if err > worst
     let worst = err
@@ -43,7 +49,12 @@ let max_error_mv = worst*1e3
 let t0 = 95n + first*200n
 let t1 = t0 + count*200n
 let supply_power = v(vdd_pin)*i(vsense)
+let power_avg = 1e9
 meas tran power_avg avg supply_power from=$&t0 to=$&t1
+if power_avg > 1e8
+  echo "error: no supply power from $&t0 to $&t1"
+  quit 1
+end
 let power_mw = power_avg*1e3
 echo "max_error_mv = $&max_error_mv"
 echo "power_mw = $&power_mw"

@@ -16,7 +16,7 @@ rnoise_ref noise_ref 0 1k
 .control
 set num_threads=1
 save v(x_p) v(x_n) v(vctrl) v(voutp) v(voutn)
-tran 0.2n 2u
+tran 0.2n 2u 0 2n
 set bias_tran = $curplot
 set bias_state = hold
 set bias_read = 1985n

@@ -22,7 +22,9 @@ xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-tran 0.1n 2.9u
+* The 2 ns step limit takes about a quarter of the run time of 0.1 ns, and halving it moves
+* error_mv by under 1 uV at ss_cold and ss_hot.
+tran 0.1n 2.9u 0 2n
 let vd_out = v(voutp) - v(voutn)
 
 * held -FS sample, parked output, +FS sample early and late

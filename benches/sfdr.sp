@@ -17,7 +17,9 @@ xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-tran 0.2n 14.5u
+* The held samples of two runs differ by 11 to 14 uV rms at any step limit from 0.1 to 2 ns, which
+* moves the figure by up to 0.22 dB at ss_hot. The 2 ns limit takes half the run time of 0.2 ns.
+tran 0.2n 14.5u 0 2n
 let vd_out = v(voutp) - v(voutn)
 
 * samples 8 to 71, read 90 ns after each hold edge
@@ -25,7 +27,12 @@ shell rm -f held_samples.txt
 let k = 8
 while k < 72
   let read = 95.25n + k*200n + 90n
+  let held = 1e9
   meas tran held find vd_out at=$&read
+  if held > 1e8
+    echo "error: no held sample at $&read"
+    quit 1
+  end
   echo "$&read $&held" >> held_samples.txt
   let k = k + 1
 end

@@ -36,29 +36,9 @@ xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vinp_s) v(vinn_s)
-tran 0.2n 8u uic
-let vd_out = v(voutp) - v(voutn)
-let vd_in = v(vinp_s) - v(vinn_s)
-
-* the last sample that misses the function limit sets the start-up time
-let limit = 8m
-let settled_at = 0
-let k = 0
-while k < 40
-  let edge = 95n + k*200n + 0.25n
-  let read = edge + 90n
-  meas tran vin_k find vd_in at=$&edge
-  meas tran vout_k find vd_out at=$&read
-  if abs(vout_k - vin_k) > limit
-    let settled_at = edge + 200n
-  end
-  let k = k + 1
-end
-if settled_at > 95n + 35*200n
-  echo "error: the last five samples do not all hold within the function limit"
-  quit 1
-end
-let time_us = settled_at*1e6
-echo "time_us = $&time_us"
+* The run ends after the fifth sample past the 5 us limit. Between clock edges the step is held
+* to 2 ns, and the edges are breakpoints of the clock source.
+tran 0.2n 6u 0 2n uic
 .endc
+.include benches/startup_time.inc
 .end

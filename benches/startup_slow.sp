@@ -36,7 +36,8 @@ xdut vdd 0 vinp vinn voutp voutn vcmi vcmo vcmx ibias clk
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vinp_s) v(vinn_s) v(vdd)
-tran 0.2n 16.2u uic
+* Between clock edges the step is held to 2 ns, and the edges are breakpoints of the clock source.
+tran 0.2n 16.2u 0 2n uic
 let vd_out = v(voutp) - v(voutn)
 let vd_in = v(vinp_s) - v(vinn_s)
 
