@@ -68,9 +68,10 @@ chold meter_held 0 1p
 
 * meter of the held voutp - voutn, 20 bits of 2 uV, offset binary
 .func meter_count(v) {max(0, min(1048575, floor(v/2e-6 + 524288.5)))}
-* The bits swing 1 V. At 0.1 uV, under vntol, Newton accepted time points whose bits still held the
-* count of the time point before, up to 927 counts away in test mode.
-.func meter_bit(v, k) {floor(meter_count(v)/pow(2, k)) - 2*floor(meter_count(v)/pow(2, k + 1))}
+* The bits swing 0.1 uV, under vntol, so a flip costs Newton no iteration. An accepted time point may
+* then carry the bits of the time point before it, which is harmless here because the held value
+* stands still for several time points before each reading.
+.func meter_bit(v, k) {1e-7*(floor(meter_count(v)/pow(2, k)) - 2*floor(meter_count(v)/pow(2, k + 1)))}
 bmeter19 meter19 0 V = meter_bit(V(meter_held), 19)
 bmeter18 meter18 0 V = meter_bit(V(meter_held), 18)
 bmeter17 meter17 0 V = meter_bit(V(meter_held), 17)
@@ -91,6 +92,6 @@ bmeter3 meter3 0 V = meter_bit(V(meter_held), 3)
 bmeter2 meter2 0 V = meter_bit(V(meter_held), 2)
 bmeter1 meter1 0 V = meter_bit(V(meter_held), 1)
 bmeter0 meter0 0 V = meter_bit(V(meter_held), 0)
-.model tester_meter_bit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
+.model tester_meter_bit adc_bridge(in_low=0.5e-7 in_high=0.5e-7 rise_delay=10p fall_delay=10p)
 ameter [meter19 meter18 meter17 meter16 meter15 meter14 meter13 meter12 meter11 meter10 meter9 meter8 meter7 meter6 meter5 meter4 meter3 meter2 meter1 meter0]
 + [d_meter19 d_meter18 d_meter17 d_meter16 d_meter15 d_meter14 d_meter13 d_meter12 d_meter11 d_meter10 d_meter9 d_meter8 d_meter7 d_meter6 d_meter5 d_meter4 d_meter3 d_meter2 d_meter1 d_meter0] tester_meter_bit

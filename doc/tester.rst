@@ -257,10 +257,10 @@ comes from an adc_bridge on ground, so it stays low.
    * - ``tester_done``, ``tester_fault``, ``tester_status3`` .. ``tester_status0``
      - flags for the bench, 0 or 1 V
 
-The meter's bits are behavioural sources of 1 V taken from the held node. At 0.1 µV, below vntol,
-Newton accepted time points whose bits still held the count of the time point before, and a reading
-took the output of whichever time point came last. With the hold the bits flip only while the meter
-tracks, and stand still from the hold to the reading.
+The meter's bits are behavioural sources of 0.1 µV taken from the held node. Below vntol a flipping
+bit costs Newton no iteration, and an accepted time point can carry the bits of the time point before
+it. Without the hold a reading then took the output of whichever time point came last. With it the
+held value stands still over the time points between the hold and the reading.
 
 d_cosim with Icarus
 -------------------
