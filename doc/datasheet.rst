@@ -140,12 +140,13 @@ other equipment must keep its rules:
 #. Raise ``test_en`` only while ``clk`` is high, with ``vtest`` at 0.8 V and ``test_sel`` low.
    ``test_side`` selects the side (0 is p) and must not change inside test mode.
 #. Hold ``vtest`` still for 6 steps of 20 ns and fit the drift Sd of ``voutp - voutn``.
-#. Ramp ``vtest`` up and back down over 18 steps of 21.9 mV each (about 0.61 to 0.99 V), reading the
-   output 2 ns before each step, and fit each leg. This is S1, the slope of the Cs plate.
+#. Ramp ``vtest`` up and back down over 18 steps of 21.9 mV each (about 0.61 to 0.99 V), sampling the
+   output 4 ns before each step on a hold that closes at that instant, and fit each leg. This is S1,
+   the slope of the Cs plate.
 #. Set ``test_sel`` high at the bottom of the ramp and repeat the triangle. This is S2, the slope of
    the Cf plate. Hold ``vtest`` still again and fit the drift once more.
-#. Leave test mode with ``vtest`` back at 0.8 V, and stay in normal mode for at least two clock
-   periods before the next side.
+#. Leave test mode with ``vtest`` back at 0.8 V, and stay in normal mode for at least 380 ns before
+   the next side.
 #. With S1' and S2' the slopes less the mean drift, e = 2(S1' - S2')/(S1' + S2') for each side. Side
    p is measured, then side n at code 16, and c = 16 + round((e_p - e_n)/0.0935 %) is written. Side n
    is measured again at c, and the code moves by one where the measured step predicts a smaller
@@ -160,8 +161,11 @@ the leg's line is left out of its fit as a meter glitch. ``tester.rst`` lists th
 Results
 -------
 
-The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
-clone of commit bbc4eaa (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
+The rejection after trim is measured on held samples in three windows of one ripple period, each
+starting 1 µs after the change before it: 50 mVpp at 1 MHz on the input common mode alone, on the
+supply as well, and on the supply alone. The row ``rejection`` judges all three, and the floor is the
+same DFT over a ripple-free window after a 50 mV common-mode step. The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
+clone of commit 3936b83 (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
 simulated. ``extracted core`` is the whole circuit in ngspice with th_bootsw and th_caparray from their
 extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, th_cmfb and th_bias
 from their schematics. ``model`` is the real-number model in Icarus with parameters from block

@@ -163,10 +163,12 @@ same three imbalances. Side p's Cs is scaled by 1.0028, about three trim steps, 
 values in the run. A MIM of 1.9 by 1.9 µm (about 8.4 fF) is added from x_p to vss inside
 th_caparray, and th_ota's input device on x_p is drawn 5 % wide, both in the bench's own copy of the
 cells. The model's parameters come from the block simulations of that same copy, and side p's Cs is
-scaled by the same factor. Both run the tester's sequence, a 50 mV common-mode step and 50 mVpp of
-1 MHz ripple on the supply and both inputs, as in ``benches/trim.sp``, and the rejection is the same
-DFT of held samples. The bench stops with an error when either rejection lies within 10 dB of the
-floor that the same run reads over a ripple-free window.
+scaled by the same factor. Both run the tester's sequence, a 50 mV common-mode step and the three
+ripple windows of ``benches/trim.sp`` (50 mVpp at 1 MHz on both inputs, then on the supply as well,
+then on the supply alone), and each rejection is the same DFT of held samples. ``agreement_db`` is
+the difference with both ripples applied, the specification's figure, and the bench prints the other
+two paths beside it. The bench stops with an error when any rejection lies within 10 dB of the floor
+that the same run reads over a ripple-free window.
 
 .. list-table::
    :header-rows: 1
@@ -177,22 +179,25 @@ floor that the same run reads over a ripple-free window.
    * - code written
      - 19
      - 19
-   * - rejection after trim
-     - 54.72 dB
-     - 55.39 dB
-   * - ripple at 1 MHz in the held output
-     - 45.9 µV
-     - 42.5 µV
+   * - rejection, both ripples
+     - 54.08 dB
+     - 55.35 dB
+   * - rejection, common-mode ripple alone
+     - 53.68 dB
+     - 55.03 dB
+   * - rejection, supply ripple alone
+     - 75.12 dB
+     - 82.00 dB
    * - floor
-     - 0.012 µV
-     - 3e-27 µV
+     - 0.0022 µV
+     - 0 µV
 
-``model.agreement_db`` reads 0.67 dB against the limit of 3 dB, in ``signoff sim signoff/mudth.toml model
---corner tt`` and in the CI run of commit bbc4eaa alike. A first trial with a 6.1 fF MIM read
-57.7 dB on the transistors; the larger MIM brings the rejection near 55 dB. Most of the rejected
-ripple is the k·ΔP term of the added MIM, 8.4 fF·k/Cf·25 mV = 45 µV with k = 0.44. The amplifier's
-imbalance adds about 2 µV through its supply rejection (3.5e-5 referred to its input, times the noise
-gain of 2.3) and less through its common-mode-to-differential gain (2.5e-5).
+``model.agreement_db`` reads 1.28 dB against the limit of 3 dB in the CI run of commit 3936b83. It
+is taken with both ripples applied, the specification's figure. The supply path alone disagrees by
+6.9 dB, at a level 21 dB below the common-mode path, so the model's supply rejection is the part of
+it to improve; the common-mode path agrees within 1.35 dB. Most of the rejected ripple is the k·ΔP
+term of the added MIM, 8.4 fF·k/Cf·25 mV = 45 µV with k = 0.44. A first trial with a 6.1 fF MIM read
+57.7 dB on the transistors; the larger MIM brings the rejection near 55 dB.
 
 Records
 -------

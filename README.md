@@ -19,63 +19,89 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit bbc4eaa), which runs
-`signoff run` on every configuration in `signoff/`. In the whole circuit (`signoff/mudth.toml`)
-th_bootsw and th_caparray are simulated from their extracted layouts (Magic, capacitance only), and
-th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics. Rows marked model come
-from the real-number model in Icarus, with parameters from block simulations of the same netlists at
-the same corner. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the trim rows run five mismatch draws at each
-corner. The verdict is `SIGNOFF OPEN`: the two items that fail stand in `signoff/pending`, each
-after three recorded attempts (`doc/failures.rst`). `doc/datasheet.rst` gives every row at every
-corner.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3936b83 with an empty
+HOME, which runs `signoff run` on every configuration in `signoff/`. In the whole circuit
+(`signoff/mudth.toml`) th_bootsw and th_caparray are simulated from their extracted layouts (Magic,
+capacitance only), and th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics;
+the source column calls this the extracted core. Rows marked model come from the real-number model
+in Icarus, with parameters from block simulations of the same netlists at the same corner. Each
+figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+125 C) and ff_hot (1.98 V, 125 C), and the trim rows run five mismatch draws at each corner. The
+verdict of `signoff/mudth.toml` is `SIGNOFF OPEN`: the two items that fail stand in
+`signoff/pending` with their recorded attempts (`doc/failures.rst`). `doc/datasheet.rst` gives every
+row at every corner.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_typical, held error | at most 8 mV | 1.56 mV | tt | extracted core | met |
-| function, held error | at most 8 mV | 3.55 mV | ss_hot | extracted core | met |
-| power, bench bias included | at most 2.2 mW | 1.182 mW | tt | extracted core | met |
-| settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | extracted core | met |
-| sfdr, 2.42 MHz full scale | at least 66 dBc | 72.9 dBc | ss_hot | extracted core | met |
-| residual_mismatch after trim | at most 0.1 % | 0.028 % | ff_hot | extracted core | met |
-| mid_code_mismatch (reported) | none | 0.028 % | ff_hot | extracted core | stretch |
-| rejection after trim | at least 50 dB | 70.9 dB | ss_cold | extracted core | met |
-| rejection_stretch | at least 60 dB | 70.9 dB | ss_cold | extracted core | stretch, met |
-| noise in hold, 125 C (estimate) | at most 250 uV | 210 uV | ff_hot | extracted core | met |
-| dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C | extracted core | met |
-| cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | extracted core | met |
-| startup | at most 5 us | 3.70 us | ss_cold | extracted core | met |
-| model_agreement | at most 3 dB | 0.67 dB (54.72 and 55.39 dB) | tt | model and extracted core | met |
-| device_voltage (own row) | at most 1.98 V | 2.137 V | ff_hot | extracted core | open after three attempts |
-| trim_floor (own row) | at most 2.5 uV | 0.015 uV | ss_cold | extracted core | met |
-| fgmt_error (own row) | within 0.03 % | 0.040 % | ss_cold | extracted core | open after three attempts |
-| startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | extracted core | met |
-| residual_side_p_high (own row) | at most 0.1 % | 0.034 % | tt | extracted core | met |
-| residual_side_p_low (own row) | at most 0.1 % | 0.042 % | tt | extracted core | met |
-| cm_step_forced_codes (own row) | at most 2 fF | 0.77 fF | tt | extracted core | met |
-| cm_gain_prediction (own row) | at most 0.03 % | 0.018 % | tt | extracted core | met |
-| trim_lsb, mean trim step (own row) | at most 0.1 % | 0.0945 % | ff_hot | model | met |
-| trim_dnl, step departure (own row) | at most 0.5 LSB | 0.24 LSB | ff_hot | model | met |
-| tester_self_check (own row) | at most 3 of 63 | 0 | one part | model | met |
-| model_trim_t2_open (own row) | 0 | 0 | one part | model | met |
-| tester_reset_run (own row) | 0 unknown bits | 0 | Icarus | logic | met |
+| Row | Limit | Worst figure | Where | Run | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical, held error | at most 8 mV | 1.79 mV | tt | func | extracted core | met |
+| function, held error | at most 8 mV | 3.75 mV | ss_hot | func | extracted core | met |
+| power, bench bias included | at most 2.2 mW | 1.182 mW | tt | func | extracted core | met |
+| settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | settle | extracted core | met |
+| sfdr, 2.42 MHz full scale | at least 66 dBc | 73.0 dBc | ss_hot | sfdr | extracted core | met |
+| residual_mismatch after trim | at most 0.1 % | 0.050 % | ss_cold, draw 2 | trim | extracted core | met |
+| mid_code_mismatch (reported) | none | 0.048 % | ff_hot, draw 1 | trim | extracted core | stretch |
+| rejection after trim, each path | at least 50 dB | 66.1 dB | tt, draw 5 | trim | extracted core | met |
+| rejection_stretch | at least 60 dB | 66.1 dB | tt, draw 5 | trim | extracted core | stretch, met |
+| noise in hold, 125 C (estimate) | at most 250 uV | 210 uV | ff_hot | noise | extracted core | met |
+| dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C | stab | extracted core | met |
+| cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | stab | extracted core | met |
+| startup | at most 5 us | 3.70 us | ss_cold | startup | extracted core | met |
+| model_agreement, both ripples | at most 3 dB | 1.28 dB (54.08 and 55.35 dB) | tt | model | model and extracted core | met |
+| device_voltage (own row) | at most 1.98 V | 2.0715 V | ff_hot | stress | extracted core | open after four attempts |
+| trim_floor (own row) | at most 2.5 uV | 0.83 uV | ff_hot, draw 5 | trim | extracted core | met |
+| fgmt_error (own row) | within 0.03 % | -0.058 % | ss_cold, draw 2 | trim | extracted core | open, attempts recorded |
+| startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | startup_slow | extracted core | met |
+| residual_side_p_high (own row) | at most 0.1 % | 0.029 % | tt | trim_high | extracted core | met |
+| residual_side_p_low (own row) | at most 0.1 % | 0.039 % | ff_hot | trim_low | extracted core | met |
+| cm_step_forced_codes (own row) | at most 2 fF | 0.49 fF | tt | cm_step | extracted core | met |
+| cm_gain_prediction (own row) | at most 0.03 % | 0.011 % | tt | cm_step | extracted core | met |
+| trim_lsb, mean trim step (own row) | at most 0.1 % | 0.0947 % | ff_hot | model_trim | model | met |
+| trim_dnl, step departure (own row) | at most 0.5 LSB | 0.41 LSB | ff_hot | model_trim | model | met |
+| tester_self_check (own row) | at most 3 of 63 | 0 | one part | selfcheck | model | met |
+| model_trim_t2_open (own row) | 0 | 0 | one part | selfcheck | model | met |
+| tester_reset_run (own row) | 0 unknown bits | 0 | Icarus | tester_reset | logic | met |
+
+The rejection row judges three windows of each trim run, the common-mode ripple alone, both ripples
+and the supply ripple alone. In the model bench the supply path alone reads 82.0 dB on the model
+against 75.1 dB on the transistors, 6.9 dB apart, while the paths with the common-mode ripple agree
+within 1.4 dB; the row judges both ripples together, the specification's figure.
 
 The two drawn cells are signed off alone on their extracted layouts, with zero DRC errors in the
-kit's KLayout deck and in Magic's rules and an LVS match. `signoff run signoff/th_bootsw.toml` reads
-an on-resistance of 41.3 ohm at ss_hot (at most 60 ohm). `signoff run signoff/th_caparray.toml` reads
-a trim step of 0.0907 % to 0.0930 % (0.09 % to 0.097 %) and 0.41 fF of difference in fixed capacitance
-between x_p and x_n (at most 2 fF). `doc/layout.rst` describes both cells, `doc/crossings.rst` the
-crossing corners (schematic), `doc/blocks.rst` the block budgets (schematic), and `doc/model.rst`
-the model with its records. Four planted faults are caught: `tests/faults/tail_width.patch` fails
-settling, `tests/faults/caparray_trim_via.patch` fails LVS of th_caparray,
-`tests/faults/trim_step_width.patch` fails trim_lsb on the model, and
+kit's KLayout deck and in Magic's rules and an LVS match (`signoff run signoff/th_bootsw.toml` and
+`signoff run signoff/th_caparray.toml`, both `SIGNOFF PASS`). `doc/layout.rst` describes both cells,
+`doc/crossings.rst` the crossing corners, `doc/blocks.rst` the block budgets (schematic), and
+`doc/model.rst` the model with its records. Four planted faults are caught:
+`tests/faults/tail_width.patch` fails settling, `tests/faults/caparray_trim_via.patch` fails LVS of
+th_caparray, `tests/faults/trim_step_width.patch` fails trim_lsb on the model, and
 `tests/faults/tester_code_sign.patch` fails tester_self_check.
 
-The whole of `.ci/run` took 43.8 minutes on 8 cores and 296 minutes of processor time (user and
-system), over the budget of 200 minutes. The same figures came from a run of the commit before it
-(38db772) in 39.0 minutes and 260 processor-minutes. The two commits differ in the model's scripts
-and the tester's fit only, and why the second run took longer was not looked into. The 23 transistor trim runs (20 sign-off draws, the two
-far-code runs and the model agreement's) take about 150 of those minutes.
+The whole of `.ci/run` took 31.0 minutes on 8 cores and 225 minutes of processor time (user and
+system), over the aim of 30 minutes and 100 processor-minutes. The table gives the minutes of each
+bench, summed over its runs from the times at which signoff wrote each run's command line and log
+(`scripts/bench_times.py`); each run is one single-threaded ngspice, so its minutes stand for its
+processor time. The trim runs at ss_cold take about 7 minutes each, near their old cost, because the
+three ripple windows add 2 µs of normal operation and the clock edges set most of the time steps
+(`doc/failures.rst`, attempts at the trim bench's cost).
+
+| Configuration | Bench | Runs | Minutes | Longest run |
+|---|---|---|---|---|
+| mudth | trim | 20 | 135.3 | 7.2 |
+| mudth | trim_low | 4 | 15.1 | 3.9 |
+| mudth | trim_high | 4 | 15.0 | 3.8 |
+| mudth | stab | 12 | 13.8 | 1.4 |
+| mudth | sfdr | 4 | 12.1 | 3.3 |
+| mudth | model | 1 | 7.2 | 7.2 |
+| mudth | startup_slow | 2 | 4.9 | 2.5 |
+| mudth | startup | 4 | 4.7 | 1.2 |
+| mudth | func | 4 | 4.0 | 1.1 |
+| mudth | cm_step | 1 | 1.8 | 1.8 |
+| mudth | settle | 4 | 1.8 | 0.5 |
+| mudth | noise | 4 | 1.6 | 0.4 |
+| mudth | selfcheck | 1 | 1.4 | 1.4 |
+| mudth | model_trim | 4 | 1.3 | 0.4 |
+| mudth | stress | 1 | 0.4 | 0.4 |
+| th_caparray, th_bootsw, tester_reset | | 5 | under 0.1 | |
+| all | | 75 | 220.4 | |
 
 ## Use
 
