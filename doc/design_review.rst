@@ -94,7 +94,7 @@ by a bench whose row is not met yet.
      - Transistor trims with side p's Cs scaled by 1.012 and 0.988 in the bench, held to the
        same 0.1 % limit.
      - rows ``residual_side_p_high`` and ``residual_side_p_low`` (benches ``trim_high`` and
-       ``trim_low``) at tt
+       ``trim_low``) at every corner
    * - R2-2
      - At tt with no mismatch both sides are identical, so the transistors' and the model's
        rejections are both near their floors and a 3 dB comparison says nothing.
