@@ -1,26 +1,16 @@
 import math
 import os
-import re
 import shutil
-import subprocess
+import sys
 
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from deck_runner import run_deck  # noqa: E402
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "loopgain_known.sp")
-
-
-def run_deck(text, tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def margin(gm):
@@ -41,7 +31,7 @@ def known():
 
 
 def test_differential_and_common_mode_margins(known, tmp_path):
-    figures = run_deck(known, tmp_path)
+    _, figures = run_deck(known, tmp_path)
     dm_ugf, dm_pm = margin(1e-3)
     cm_ugf, cm_pm = margin(0.2e-3)
     assert figures["dm_pm_deg"] == pytest.approx(dm_pm, abs=0.3)
@@ -55,7 +45,7 @@ def test_loops_are_not_confused(known, tmp_path):
     # a stronger common-mode loop must show up in the common-mode figures only
     text = known.replace("gcp ota_outp 0 cc 0 0.2m", "gcp ota_outp 0 cc 0 2m").replace(
         "gcn ota_outn 0 cc 0 0.2m", "gcn ota_outn 0 cc 0 2m")
-    figures = run_deck(text, tmp_path)
+    _, figures = run_deck(text, tmp_path)
     assert figures["cm_pm_deg"] == pytest.approx(margin(2e-3)[1], abs=0.3)
     assert figures["dm_pm_deg"] == pytest.approx(margin(1e-3)[1], abs=0.3)
 
@@ -63,12 +53,12 @@ def test_loops_are_not_confused(known, tmp_path):
 def test_reversed_injection_does_not_read_the_loop(known, tmp_path):
     text = known.replace("vz_p ota_outp voutp", "vz_p voutp ota_outp").replace(
         "vz_n ota_outn voutn", "vz_n voutn ota_outn")
-    figures = run_deck(text, tmp_path)
+    _, figures = run_deck(text, tmp_path)
     assert figures.get("dm_pm_deg") is None or abs(figures["dm_pm_deg"] - margin(1e-3)[1]) > 5
 
 
 def test_loop_below_unity_gives_no_margin(known, tmp_path):
     text = known.replace("gdp ota_outp 0 cd 0 1m", "gdp ota_outp 0 cd 0 0.05m").replace(
         "gdn ota_outn 0 cd 0 -1m", "gdn ota_outn 0 cd 0 -0.05m")
-    figures = run_deck(text, tmp_path)
+    _, figures = run_deck(text, tmp_path)
     assert "dm_pm_deg" not in figures

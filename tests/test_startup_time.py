@@ -1,25 +1,15 @@
 import os
-import re
 import shutil
-import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from deck_runner import run_deck  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "startup_time.sp")
 ERROR = "verror error 0 pwl(0 50m 3u 50m 3.001u 1m)"
-
-
-def run_deck(text, tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
 
 
 @pytest.fixture(scope="module")
