@@ -17,7 +17,7 @@ Each plate is ramped as a triangle, up over 18 steps of 1750 DAC codes (0.614 V 
 about 0.09 V each way) and back down over the same codes, with the top code held for two steps. The DAC
 steps every 20 ns and the meter is read 2 ns before the next step, at the same place in every step.
 At ss_hot the follower has not quite settled there (the output still moves by up to 0.7 mV/ns), so the
-meter samples the output on a sample-and-hold that the tester's ``strobe`` opens 4 ns before the
+meter samples the output on a sample-and-hold that the tester's ``strobe`` opens 6 ns before the
 reading and closes 2 ns before it. Without it the meter passed on the output of whichever time point
 came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to +0.010 % when the largest
 time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
