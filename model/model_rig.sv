@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // One part on the tester: the sequence, the model, the bench's ramp DAC on vtest and its meter of
-// voutp - voutn.
+// voutp - voutn. With +meter_noise=FILE the meter's input also carries a noise record of the part, one
+// column for each side under test (scripts/noise_record.py).
 module model_rig #(
   parameter real CsScaleP = 1.0,
   parameter real CpExtraP = 0.0,
@@ -27,8 +28,13 @@ module model_rig #(
   real voutp, voutn;
   logic [MeterBits-1:0] meter = 2**(MeterBits-1);
 
+  wire strobe = pins[31];
   wire test_en = pins[30];
+  wire test_side = pins[29];
   wire signed [16:0] dac = pins[16:0];
+
+  real noise_p [], noise_n [];
+  real noise_step_ns = 0.0;
 
   mudth_tester #(.Report(Report)) tester (.restart(1'b0), .meter(meter), .pins(pins));
 
@@ -40,11 +46,51 @@ module model_rig #(
   always @(dac)
     vtest = vcmi + dac * DacLsb;
 
-  // meter, offset binary; a stuck meter keeps its last reading through test mode
-  always @(voutp or voutn) begin
-    real count;
+  task automatic read_noise(input string path);
+    int fd, count, found;
+    real value_p, value_n;
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "model_rig: cannot open %s", path);
+    found = $fscanf(fd, "%d %f", count, noise_step_ns);
+    if (found != 2 || count < 1 || !(noise_step_ns > 0.0))
+      $fatal(1, "model_rig: %s does not start with a count and a time step", path);
+    noise_p = new[count];
+    noise_n = new[count];
+    for (int index = 0; index < count; index++) begin
+      found = $fscanf(fd, "%f %f", value_p, value_n);
+      if (found != 2)
+        $fatal(1, "model_rig: %s ends at value %0d of %0d", path, index, count);
+      noise_p[index] = value_p;
+      noise_n[index] = value_n;
+    end
+    $fclose(fd);
+  endtask
+
+  initial begin
+    string path;
+    if ($value$plusargs("meter_noise=%s", path))
+      read_noise(path);
+  end
+
+  function automatic real meter_noise();
+    int index;
+    if (noise_step_ns == 0.0)
+      return 0.0;
+    index = $rtoi($floor($realtime / noise_step_ns));
+    if (index >= noise_p.size())
+      $fatal(1, "model_rig: the noise record ends at %.1f ns", noise_p.size() * noise_step_ns);
+    return test_side ? noise_n[index] : noise_p[index];
+  endfunction
+
+  always @(voutp or voutn)
     vd = voutp - voutn;
-    count = $floor(vd / MeterLsb + 2.0**(MeterBits - 1) + 0.5);
+
+  // The bench's sample-and-hold: a reading is the meter's input where strobe falls, in offset binary. A
+  // stuck meter keeps its last reading through test mode.
+  always @(negedge strobe) begin
+    real count;
+    count = $floor((voutp - voutn + meter_noise()) / MeterLsb + 2.0**(MeterBits - 1) + 0.5);
     if (count < 0.0)
       count = 0.0;
     if (count > 2.0**MeterBits - 1.0)
