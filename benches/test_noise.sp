@@ -1,4 +1,4 @@
-mudth test_noise: output noise at the meter's input in test mode, each side under test on its Cs plate
+mudth test_noise: noise at the meter's input in test mode, the output that follows each side under test against vcmo
 .include spice/mudth.spice
 .include benches/supply.inc
 .include benches/env.inc
@@ -49,7 +49,7 @@ alter vtest_side dc = 0
 .control
 option sparse
 save all
-noise v(voutp, voutn) vnoise_ref dec 20 10k 10g
+noise v(voutn, vcmo) vnoise_ref dec 20 10k 10g
 let meter_noise_p_uv = onoise_total*1e6
 print meter_noise_p_uv
 setplot noise1
@@ -63,7 +63,7 @@ alter vtest_side dc = {$bias_tran}.supply
 .include benches/hold_bias.inc
 
 .control
-noise v(voutp, voutn) vnoise_ref dec 20 10k 10g
+noise v(voutp, vcmo) vnoise_ref dec 20 10k 10g
 let meter_noise_n_uv = onoise_total*1e6
 print meter_noise_n_uv
 setplot noise3

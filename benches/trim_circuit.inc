@@ -6,7 +6,7 @@
 * supply alone from cm_ripple_stop. Each window of held samples starts 1 us after the change before
 * it (trim_control.inc).
 .param ripple_peak=25m cm_step=50m
-.param cm_step_time=10.6u cm_ripple_start=12.6u supply_ripple_start=14.6u cm_ripple_stop=16.6u
+.param cm_step_time=21.4u cm_ripple_start=23.4u supply_ripple_start=25.4u cm_ripple_stop=27.4u
 vsup vdd_dc 0 {vdd}
 vsup_ripple vdd_pin vdd_dc sin(0 {ripple_peak} 1meg {supply_ripple_start})
 vsense vdd_pin vdd 0

@@ -6,14 +6,14 @@ set num_threads=1
 save v(voutp) v(voutn) v(tester_done) v(tester_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.x_p) v(xdut.x_n)
 if $?trim_code_only
-  tran 0.5n 10.6u 0 5n
+  tran 0.5n 21.4u 0 5n
 else
-  tran 0.5n 18.6u 0 5n
+  tran 0.5n 29.4u 0 5n
 end
 let vd_out = v(voutp) - v(voutn)
 
-meas tran done find v(tester_done) at=10.5u
-meas tran fault find v(tester_fault) at=10.5u
+meas tran done find v(tester_done) at=21.3u
+meas tran fault find v(tester_fault) at=21.3u
 if done < 0.5
   echo "error: the tester sequence did not finish"
   quit 1
@@ -23,17 +23,17 @@ if fault > 0.5
   quit 1
 end
 
-* summing node of the side under test where each measurement starts, 335 ns after entry
-meas tran fgmt_x_p_start find v(xdut.x_p) at=1735n
-meas tran fgmt_x_n_mid_start find v(xdut.x_n) at=4735n
-meas tran fgmt_x_n_code_start find v(xdut.x_n) at=7735n
+* summing node of the side under test where each measurement starts, 415 ns after entry
+meas tran fgmt_x_p_start find v(xdut.x_p) at=1815n
+meas tran fgmt_x_n_mid_start find v(xdut.x_n) at=8415n
+meas tran fgmt_x_n_code_start find v(xdut.x_n) at=15015n
 
 * code from the trim pins
-meas tran bit4 find v(trim4) at=10.5u
-meas tran bit3 find v(trim3) at=10.5u
-meas tran bit2 find v(trim2) at=10.5u
-meas tran bit1 find v(trim1) at=10.5u
-meas tran bit0 find v(trim0) at=10.5u
+meas tran bit4 find v(trim4) at=21.3u
+meas tran bit3 find v(trim3) at=21.3u
+meas tran bit2 find v(trim2) at=21.3u
+meas tran bit1 find v(trim1) at=21.3u
+meas tran bit0 find v(trim0) at=21.3u
 let half = 0.8
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 echo "code = $&code"
@@ -46,11 +46,11 @@ else
 * ripple, both ripples and the supply ripple alone, five samples (one ripple period) each. echo keeps
 * six digits, so each sample is written less the first floor sample, which resolves a nanovolt.
   shell rm -f ripple_samples.txt
-  let reference_read = 95.25n + 58*200n + 90n
+  let reference_read = 95.25n + 112*200n + 90n
   meas tran reference find vd_out at=$&reference_read
   let window = 0
   while window < 4
-    let first = 58 + 10*window
+    let first = 112 + 10*window
     let k = first
     while k < first + 5
       let read = 95.25n + k*200n + 90n
@@ -73,13 +73,13 @@ else
     let window = window + 1
   end
 
-* common-mode step: samples 50 to 52 before it, 55 to 57 after it
+* common-mode step: samples 104 to 106 before it, 109 to 111 after it
   let before = 0
   let after = 0
   let k = 0
   while k < 3
-    let read_before = 95.25n + (50 + k)*200n + 90n
-    let read_after = 95.25n + (55 + k)*200n + 90n
+    let read_before = 95.25n + (104 + k)*200n + 90n
+    let read_after = 95.25n + (109 + k)*200n + 90n
     meas tran held_before find vd_out at=$&read_before
     meas tran held_after find vd_out at=$&read_after
     let before = before + held_before/3

@@ -56,17 +56,25 @@ rdac vtest_dac vtest 100
 vtester_grid tester_grid 0 pulse(0 1 0 7n 4n 4n 20n)
 rtester_grid tester_grid 0 1meg
 
+* The meter reads the output that follows the floating node against vcmo (voutn while side p is under
+* test, voutp while side n is), through a first-order anti-alias filter of 40 ns. The other output
+* carries the output common mode, whose noise would add to a differential reading.
+bmeter_in meter_in 0 V = V(test_side) > {vdd/2} ? V(voutp, vcmo) : V(voutn, vcmo)
+rmeter_filter meter_in meter_filtered 40k
+cmeter_filter meter_filtered 0 1p
+bmeter_buffer meter_buffered 0 V = V(meter_filtered)
+
 * meter's sample-and-hold, tracking while strobe is high (7 to 11 ns past each 20 ns): the held value is
-* the output where strobe falls, a corner of the analog time axis, and the bits stand still from there
-* to the reading at 13 ns
+* the filtered output where strobe falls, a corner of the analog time axis, and the bits stand still from
+* there to the reading at 13 ns. 100 ohm on 1 pF settles within the 4 ns of tracking and takes about 6 %
+* fewer time points in test mode than 1 ohm.
 .model tester_strobe dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
 astrobe [d_strobe] [strobe] tester_strobe
-bmeter_in meter_in 0 V = V(voutp, voutn)
-.model tester_track aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=1 log=TRUE)
-atrack strobe meter_in meter_held tester_track
+.model tester_track aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=100 log=TRUE)
+atrack strobe meter_buffered meter_held tester_track
 chold meter_held 0 1p
 
-* meter of the held voutp - voutn, 20 bits of 2 uV, offset binary
+* meter of the held value, 20 bits of 2 uV, offset binary
 .func meter_count(v) {max(0, min(1048575, floor(v/2e-6 + 524288.5)))}
 * The bits swing 0.1 uV, under vntol, so a flip costs Newton no iteration. An accepted time point may
 * then carry the bits of the time point before it, which is harmless here because the held value

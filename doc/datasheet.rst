@@ -124,10 +124,15 @@ Test mode
 ---------
 
 In test mode every phase is held still. With side p under test, x_p floats, Tfol ties x_n to
-``voutn`` so that ``voutn`` follows x_p, and the differential output moves by -2 x_p. ``test_sel``
+``voutn`` so that ``voutn`` follows x_p, and ``voutp`` carries the output common mode. ``test_sel``
 selects whether ``vtest`` drives the bottom plate of Cs (T1, with T3 holding the outer plate of Cf at
 ``vcmo``) or the outer plate of Cf (T2, with S3 holding the bottom plate at ``vcmi``). Side n is
 tested with p and n exchanged.
+
+The tester reads the output that follows x, against ``vcmo``. The free output holds the common-mode
+loop's error, which in test mode carries the bias and current-source noise. At tt ``voutp - voutn``
+carries 1.01 mV rms from 30 kHz to 2 GHz and ``voutn - vcmo`` 0.12 mV rms (.noise in
+``benches/test_noise.sp`` on the extracted core, printed by the bench ``trim_noise``).
 
 Test-mode sequence
 ------------------
@@ -139,23 +144,26 @@ other equipment must keep its rules:
 #. Run in normal mode for at least 1.4 µs after power-up, so the common-mode feedback has settled.
 #. Raise ``test_en`` only while ``clk`` is high, with ``vtest`` at 0.8 V and ``test_sel`` low.
    ``test_side`` selects the side (0 is p) and must not change inside test mode.
-#. Hold ``vtest`` still for 6 steps of 20 ns and fit the drift Sd of ``voutp - voutn``.
-#. Ramp ``vtest`` up and back down over 18 steps of 21.9 mV each (about 0.61 to 0.99 V), sampling the
-   output 4 ns before each step on a hold that closes at that instant, and fit each leg. This is S1,
-   the slope of the Cs plate.
-#. Set ``test_sel`` high at the bottom of the ramp and repeat the triangle. This is S2, the slope of
-   the Cf plate. Hold ``vtest`` still again and fit the drift once more.
+#. Read the output that follows x (``voutn`` while side p is under test) against ``vcmo``, through a
+   first-order filter of 40 ns, and hold it 4 ns before each step of ``vtest``.
+#. Hold ``vtest`` still for 6 steps of 20 ns and fit the drift Sd.
+#. Step ``vtest`` to 0.5875 V and wait 400 ns. Ramp it up and back down over 18 steps of 25 mV each
+   (0.5875 to 1.0125 V, x about 0.1 V either way), three times, and fit each leg. This is S1, the slope
+   of the Cs plate.
+#. Set ``test_sel`` high at the bottom of the ramp and repeat the three triangles 2600 ns after the first
+   began. This is S2, the slope of the Cf plate. Hold ``vtest`` still again and fit the drift once more.
 #. Leave test mode with ``vtest`` back at 0.8 V, and stay in normal mode for at least 380 ns before
    the next side.
-#. With S1' and S2' the slopes less the mean drift, e = 2(S1' - S2')/(S1' + S2') for each side. Side
-   p is measured, then side n at code 16, and c = 16 + round((e_p - e_n)/0.0935 %) is written. Side n
-   is measured again at c, and the code moves by one where the measured step predicts a smaller
-   residual.
+#. With S1' and S2' the mean slopes less the mean drift, e = 2(S1' - S2')/(S1' + S2') for each side.
+   Side p is measured, then side n at code 16, and c = 16 + round((e_p - e_n)/0.0935 %) is written.
+   Side n is measured again at c, and the code moves by one where the predicted residual is smaller by
+   more than 0.3 of a step. The prediction takes the step measured on side n where c lies 4 or more
+   codes from 16, and the nominal step nearer to 16.
 
 The part is refused and no code is written when a corrected leg has the wrong sign or is more than
 30 % from its expected magnitude, when abs(e) reaches 2 % on either side, when the code would need
-clamping, when the step measured between the two readings of side n is more than 50 % from the
-nominal step, or when the meter repeats a reading on a ramp. One reading of a leg that stands far off
+clamping, when the step measured between the two readings of side n, 4 or more codes apart, is more
+than 50 % from the nominal step, or when the meter repeats a reading on a ramp. One reading of a leg that stands far off
 the leg's line is left out of its fit as a meter glitch. ``tester.rst`` lists the status codes.
 
 Results

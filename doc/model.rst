@@ -55,6 +55,11 @@ test through Tfol, with the follower gain G of th_ota, and the common-mode loop 
     side p tested: vout_n = vcmx + G·(x_p - vcmx) - v_eq,  vout_p = 2·vcmo - vout_n
     side n tested: vout_p = vcmx + G·(x_n - vcmx) + v_eq,  vout_n = 2·vcmo - vout_p
 
+The rig's meter reads the output that follows x, less ``vcmo``, through the bench's first-order filter
+of 40 ns, stepped with the model, and holds it where the tester's ``strobe`` falls. With
+``+meter_noise=FILE`` the meter's input also carries the record of the file, one column for each side
+under test, as the bench ``trim_noise`` draws them (``tester.rst``).
+
 Side n's Cs at code c is ``cs_n0`` plus ``trim_nK`` for every set bit K and ``pair_nJK`` for every
 pair of set bits J and K, and its Cf is ``cf_n0`` plus ``cf_trim_nK`` for every set bit. The pair terms
 carry the coupling between neighbouring trim plates, which joins x to bp only while the two plates are

@@ -4,7 +4,7 @@ FGMT tester
 The trim procedure is the SystemVerilog module ``mudth_tester`` in ``tester/mudth_tester.sv``.
 Its slope fit, drift subtraction, ratio error, code calculation and refusals are functions of the
 package ``fgmt_calc`` in ``tester/fgmt_calc.sv``. The module drives the macro's test pins, a ramp DAC
-on ``vtest`` and the trim code, and reads a meter of ``voutp - voutn``. On transistors it runs inside
+on ``vtest`` and the trim code, and reads a meter of the macro's output. On transistors it runs inside
 ngspice through d_cosim (``benches/trim_tester.inc``), and on the model it runs in Icarus with the
 model bound to the same vector.
 
@@ -13,31 +13,39 @@ Sequence
 
 Each side is measured with test mode held. The tester first records the drift Sd with ``vtest`` still,
 then ramps the bottom plate of Cs (S1, ``test_sel`` = 0) and the outer plate of Cf (S2, ``test_sel`` = 1).
-Each plate is ramped as a triangle, up over 18 steps of 1750 DAC codes (0.614 V to 0.986 V, moving x by
-about 0.09 V each way) and back down over the same codes, with the top code held for two steps. The DAC
-steps every 20 ns and the meter is read 2 ns before the next step, at the same place in every step.
-At ss_hot the follower has not quite settled there (the output still moves by up to 0.7 mV/ns), so the
-meter samples the output on a sample-and-hold that the tester's ``strobe`` opens 6 ns before the
-reading and closes 2 ns before it. Without it the meter passed on the output of whichever time point
-came last, and the FGMT error of one draw at ss_hot moved from +0.054 % to +0.010 % when the largest
-time step was cut from 0.5 ns to 0.25 ns. The first 3 readings of
-every leg are left out while the follower catches up, and each leg is fitted by least squares against
-the step index. A single reading that stands more than half a step from the leg's line, and 2.5
-times further than any other reading, is taken as a meter glitch and left out of a second fit
+Each plate is ramped as three triangles in a row (``Triangles``). A triangle goes up over 18 steps of
+2000 DAC codes (0.5875 V to 1.0125 V, moving x by about 0.1 V each way) and back down over the same
+codes, with the top and bottom codes held for two steps. The DAC steps every 20 ns and the meter is
+read 2 ns before the next step, at the same place in every step.
+
+The meter reads the output that follows the floating node against ``vcmo``: ``voutn`` while side p is
+under test and ``voutp`` while side n is, so both sides rise on an up leg by about 0.47 of the ramp. The
+other output carries the output common mode, which in test mode holds about 1 mV rms of the bias and
+current-source noise, against about 0.12 mV rms on the follower's output (``test_noise`` below). The
+meter's input passes a first-order filter of 40 ns and a sample-and-hold that the tester's ``strobe``
+opens 6 ns before the reading and closes 2 ns before it. The filter passes every ramp alike and averages
+the noise of the 20 ns between readings. The hold lets the meter pass on one instant of each step, and
+without it the meter passed on the output of whichever time point came last. The first 3 readings of
+every leg are left out while the follower and the filter catch up, and each leg is fitted by least
+squares against the step index. A single reading that stands more than half a step from the leg's line,
+and 2.5 times further than any other reading, is taken as a meter glitch and left out of a second fit
 (``fgmt_calc::is_outlier``). The tester prints the number of readings left out as ``fgmt_dropped``.
 
 The drift is read for 6 steps before the triangles and for 6 steps after them, and Sd is the mean of the
-two fits. Sd is subtracted from each leg, and the plate's slope is half the difference of its up and
-down legs. A drift that is present only while ``vtest`` moves, or that changes linearly in time, adds
-the same amount to both legs and cancels, so the still drift itself drops out of the slope and is kept
-for the checks on each leg. With S1' and S2' formed this way, the side's ratio error is
-e = 2(S1' - S2')/(S1' + S2').
+two fits. Sd is subtracted from each leg, and the plate's slope is half the difference of its mean up
+and mean down legs. A drift that is present only while ``vtest`` moves, or that changes linearly in
+time, adds the same amount to both legs and cancels, so the still drift itself drops out of the slope
+and is kept for the checks on each leg. Sd also holds the last of the filter's settling after the
+steps of ``vtest`` before each drift window, about 0.5 mV/µs in the model. With S1' and S2' formed this
+way, the side's ratio error is e = 2(S1' - S2')/(S1' + S2').
 
-The Cs triangle ends at the bottom code, where ``test_sel`` is switched. Because bp and f move by the
-same amount in opposite directions, x does not jump.
+The Cs triangles end at the bottom code, where ``test_sel`` is switched. Because bp and f move by the
+same amount in opposite directions, x does not jump. Before the first Cs triangle ``vtest`` steps from
+its idle level to the bottom code and rests there for 400 ns (``BottomNs``), so that the filter has
+settled before the first reading of a ramp.
 
 Every side is measured from track. The tester leaves test mode after each side, with ``vtest`` back
-at the inputs' level (0.8 V), and stays in normal mode for at least ``ExitNs`` (400 ns, two clock
+at the inputs' level (0.8 V), and stays in normal mode for at least ``ExitNs`` (380 ns, about two clock
 periods). It raises ``test_en`` again only at ``StartNs`` plus a whole number of clock periods, where
 the bench's clk is high. S2 then opens first, so x starts every measurement at vcmx and f at vcmo.
 Switching sides inside test mode is avoided, because f would move from its own output to vcmo while x
@@ -46,29 +54,29 @@ on x, so measurements taken at different levels of x disagree.
 
 The tester measures side p and then side n at code 16, and writes c = 16 + round((e_p - e_n)/LSB) with
 the nominal LSB of 0.0935 % of Cf. The code is written in normal mode, between two measurements, where
-S2 resets x every track phase. Side n is then measured again at c. The step measured between the two
-readings of side n predicts the residual at c - 1 and c + 1, and the code moves by one where that
-residual is smaller.
+S2 resets x every track phase. Side n is then measured again at c, and the residual at c is
+e_p - e_n(c). The code moves by one where the predicted residual of the neighbour is smaller than that
+residual by more than 0.3 of the nominal step (``fgmt_calc::MoveMargin``). The prediction takes the step
+measured between the two readings of side n when c lies at least 4 codes from 16
+(``fgmt_calc::MeasuredCodes``), and the nominal step nearer to 16. At code 16 the residual takes the mean
+of the two readings of side n. Each reading carries the test-mode noise, which on a step measured over
+one or two codes weighs more than the spread of the steps between codes (0.055 % to 0.117 % of Cf on
+the extracted array). Without the margin, the same part of the 40 in ``trim_noise`` (below) moved across
+one of the longest steps at tt, ss_hot and ff_hot and was left 0.087 % to 0.090 % off, where the code
+it came from left it within 0.03 %.
 
 Every phase starts 15 ns past a multiple of 20 ns. On the bench the clock edges fall at 95 ns + k·100 ns
 and the clock keeps running in test mode, so each reading is taken 2 ns before an edge and every DAC step
-coincides with one. The two triangles of a side start exactly 1000 ns (5 clock periods) apart, so the
-clock's feedthrough lands on the same readings of both plates and cancels in e. A bench with another
-clock phase must shift ``StartNs`` to keep this alignment.
-
-The transistor figures in this section come from trim runs at tt on the schematic, with every
-reading traced. On transistors the up legs still carry part of a settling tail with a time constant of about 100 ns.
-The Cs up leg follows the jump of ``vtest`` to the bottom code, while the Cf up leg follows the Cs down
-leg, so the two tails differ and the up legs alone disagree by up to 0.1 %. The down legs share their
-history and agree within 0.01 % at tt. Each time side n starts floating it also starts higher (about
-0.42 V and then 0.57 V at the output against -0.22 V for side p), where the output compresses by up to
-20 % over a leg.
+coincides with one. The Cf triangles of a side start a whole number of clock periods after its Cs
+triangles (2600 ns), so the clock's feedthrough lands on the same readings of both plates and cancels
+in e. A bench with another clock phase must shift ``StartNs`` to keep this alignment.
 
 The times below are those of the default parameters, from the start of the run. Test mode is entered
 only after 1.4 µs of normal operation, because the CMFB keeps its last control charge through test mode
 and must have settled from the power-up operating point first (at ss_hot an entry at 200 ns left the
-output common mode near 1.07 V and one output at the rail). A settling time of 160 ns comes before
-every fit window except the Cf triangle, which waits 280 ns after ``test_sel`` switches.
+output common mode near 1.07 V and one output at the rail). A settling time of 240 ns comes before each
+drift window, 400 ns before the Cs triangles and 440 ns before the Cf triangles, counted from the last
+change of the pins.
 
 .. list-table::
    :header-rows: 1
@@ -82,40 +90,56 @@ every fit window except the Cf triangle, which waits 280 ns after ``test_sel`` s
    * - 1400
      - test mode entered in track
      - ``test_en`` = 1, ``test_side`` = 0, ``test_sel`` = 0
-   * - 1735 to 1855
+   * - 1815 to 1935
      - side p drift before
      - ``vtest`` still
-   * - 2015 to 2735
-     - side p Cs triangle
-     - ``test_sel`` = 0
-   * - 3015 to 3735
-     - side p Cf triangle
-     - ``test_sel`` = 1 from 2735
-   * - 3895 to 4015
+   * - 2335 to 4495
+     - side p Cs triangles
+     - ``test_sel`` = 0, ``vtest`` at the bottom code from 1935
+   * - 4935 to 7095
+     - side p Cf triangles
+     - ``test_sel`` = 1 from 4495
+   * - 7335 to 7455
      - side p drift after
      - ``vtest`` still, ``test_sel`` = 0
-   * - 4015 to 4400
+   * - 7455 to 8000
      - normal operation
      - ``test_en`` = 0, ``vtest`` at 0.8 V
-   * - 4400 to 7015
+   * - 8000 to 14055
      - side n at code 16, same phases
      - ``test_en`` = 1, ``test_side`` = 1
-   * - 7015 to 7400
-     - normal operation, first code written at 7015
+   * - 14055 to 14600
+     - normal operation, first code written at 14055
      - ``test_en`` = 0
-   * - 7400 to 10015
+   * - 14600 to 20655
      - side n again at the first code
      - ``test_en`` = 1, ``test_side`` = 1
-   * - 10015
+   * - 20655
      - final code written, test mode released
      - ``test_en`` = 0, ``done`` = 1
 
-Every time is a module parameter (``StartNs``, ``ClockNs``, ``ExitNs``, ``EntryNs``, ``SwitchNs``, ``SelectNs``, ``StepNs``,
-``LeadNs``, ``TrackNs``, ``HoldNs``, ``DriftSteps``, ``RampSteps``, ``SkipSteps``, ``StepCodes``) and can be set at compile time,
-for example ``iverilog -Pmudth_tester.SwitchNs=200.0``. ``RampSteps`` is the length of one leg.
-``Gain`` (0.94) is the expected output slope over the ramp slope, 2·Cs/(Cs + Cf + Cp). With
+Every time is a module parameter (``StartNs``, ``ClockNs``, ``ExitNs``, ``EntryNs``, ``SwitchNs``, ``BottomNs``,
+``SelectNs``, ``StepNs``, ``LeadNs``, ``TrackNs``, ``HoldNs``, ``DriftSteps``, ``RampSteps``, ``Triangles``,
+``SkipSteps``, ``StepCodes``) and can be set at compile time, for example
+``iverilog -Pmudth_tester.SwitchNs=200.0``. ``RampSteps`` is the length of one leg. ``Gain`` (0.47) is
+the expected slope at the meter over the ramp slope, Cs/(Cs + Cf + Cp). With
 ``-Pmudth_tester.Trace=1`` every reading is printed as a ``fgmt_trace`` line with its phase, step
 index, time and value.
+
+Noise
+-----
+
+ngspice's devices are silent in transient, so the trim benches are noiseless. The bench ``trim_noise``
+(``scripts/trim_noise.py``) carries the test-mode noise into the tester's readings. It runs
+``benches/test_noise.sp`` on the transistors at the corner, which ties x of the side under test to its
+transient level and runs .noise of the meter's input with each side under test. From that spectrum
+``scripts/noise_record.py`` draws a record for each part and side, from 30.5 kHz up, at the model's time
+step of 0.25 ns. The shipped sequence then trims 40 model parts in Icarus whose meter adds the record to
+its input (20 parts with side p's Cs as drawn and 20 spread evenly over +-0.5 %). The bench prints the
+worst and median ratio mismatch after trim over the parts that were trimmed (``residual_pct``), the
+share of parts refused over all and over the 20 equal ones, and the spread of e_p - e_n over the equal
+ones. Its figures are an estimate from .noise, and the row ``trim_noise_residual`` holds the worst to
+0.1 %.
 
 Restart
 -------
@@ -149,7 +173,7 @@ the first code is written, so a refusal at that point returns the code to 16.
      - a slope, drift or ratio error is not a finite number, or a fit has fewer than 2 readings
    * - 2
      - WrongSign
-     - a corrected leg is zero or moves the wrong way (side p falls and side n rises on the up leg)
+     - a corrected leg is zero or moves the wrong way (either side falls on the up leg)
    * - 3
      - Magnitude
      - a corrected leg is more than 30 % from its expected magnitude
@@ -167,7 +191,8 @@ the first code is written, so a refusal at that point returns the code to 16.
      - a reading has an unknown bit
    * - 8
      - BadStep
-     - the step measured on side n is more than 50 % from nominal or of the wrong sign
+     - the first code lies 4 or more codes from 16, and the step measured on side n is more than 50 %
+       from nominal or of the wrong sign
 
 Pins
 ----
@@ -187,7 +212,7 @@ order of declaration. The first node of each vector on the bench is its most sig
      - idle pins while high, new sequence from its fall
    * - 19:0
      - ``meter[19:0]``
-     - reading of ``voutp - voutn``
+     - reading of the follower's output against ``vcmo``
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +255,7 @@ vector first changes. The tester changes the vector at time zero, so code 16 rea
 
 The tester prints its figures into the run's log as ``name = number`` lines: ``fgmt_sd_S`` (the mean
 still drift), ``fgmt_s1_S`` and ``fgmt_s2_S`` (the triangle slopes S1' and S2') in V/us, and ``fgmt_e_S_pct``, for S of ``p``, ``n`` and ``trim``
-(side n at the first code), then ``fgmt_first_code``, ``fgmt_step_pct`` (the measured step),
+(side n at the first code), then ``fgmt_first_code``, ``fgmt_step_pct`` (the step of the prediction),
 ``fgmt_status`` and, for a trimmed part, ``fgmt_code``.
 
 Bench fragment
@@ -249,8 +274,9 @@ comes from an adc_bridge on ground, so it stays low.
      - macro pins, 0 or vdd with 0.5 ns edges through 50 Ω
    * - ``vtest``
      - macro pin, DAC output through 100 Ω
-   * - ``voutp``, ``voutn``
-     - meter input, no load, through a sample-and-hold (1 Ω on, 1 TΩ off, 1 pF) under ``strobe``
+   * - ``voutp``, ``voutn``, ``vcmo``
+     - meter input, no load: the follower's output less ``vcmo`` (``voutn`` while ``test_side`` is low),
+       through 40 kΩ and 1 pF and a sample-and-hold (100 Ω on, 1 TΩ off, 1 pF) under ``strobe``
    * - ``tester_grid``
      - a pulse with a corner wherever the tester can change an output (0, 7, 11 and 15 ns past each
        20 ns), so that no time step passes one
@@ -304,7 +330,7 @@ written. A reading with its 16 low bits lost in the Cf up leg of side n, or in t
 (``GlitchNs`` of the stand-in), must leave the code and e_p as they are without it.
 
 The planted fault ``tests/faults/tester_code_sign.patch`` reverses the sign of the first code in
-``first_code``. With it applied to a copy of the tree, 17 of the 79 checks of this testbench fail
+``first_code``. With it applied to a copy of the tree, 17 of the 86 checks of this testbench fail
 (side p 0.3 % large ends at code 14 in place of 19).
 
 The reset run checks the tester's pins for unknown bits and its restart, again against the
@@ -315,13 +341,13 @@ stand-in (side p 0.3 % large, code 19):
    make tester-reset
 
 It runs one whole sequence from time zero, raises ``restart`` after ``done`` and lets it fall 30 ns
-past a clock period, raises it again 5105 ns after that fall (inside the Cs triangle of side n at
+past a clock period, raises it again 9105 ns after that fall (inside the Cs triangles of side n at
 code 16), and lets it fall on a clock period for a second whole sequence. Every bit of ``pins`` is
 checked for x and z at ``#0`` and at every change of ``pins``. From 1 ns after each rise of
 ``restart`` until its fall, ``pins`` must hold the idle values. The pin changes of the second
 sequence and of the interrupted one must match those of the first in value and in time from their
 own start, and the second sequence must end with the code and status of the first. Each sequence
-must reach ``done`` within 60 clock periods (``BoundPeriods``) of its start. The run prints the lines
+must reach ``done`` within 110 clock periods (``BoundPeriods``) of its start. The run prints the lines
 below and exits non-zero through ``$fatal`` on any failure. The sign-off row ``tester_reset_run``
 (``signoff/mudth.toml``) requires ``unknown_bits`` = 0.
 
@@ -336,7 +362,7 @@ below and exits non-zero through ``$fatal`` on any failure. The sign-off row ``t
      - 0
    * - ``checks``
      - checks for unknown bits
-     - 523
+     - 4804
    * - ``sequences``
      - sequences that reached ``done``
      - 2
@@ -353,6 +379,7 @@ below and exits non-zero through ``$fatal`` on any failure. The sign-off row ``t
      - end of the second sequence
      - 19, 0
 
-``tests/cases/cosim_ramp.sp`` wires the DAC straight into the meter inside ngspice. The tester's
-fitted slope ``fgmt_s1_p`` must equal the DAC's ``dac_slope`` (-1.09375 V/us), and side n is then
-refused for its sign.
+``tests/cases/cosim_ramp.sp`` wires the DAC straight into the meter inside ngspice, with ``vcmo`` at 0 V
+and ``voutp`` still. The DAC's ``dac_slope`` must read 1.25 V/us, and the tester's fitted slope
+``fgmt_s1_p`` must equal it times the gain that the meter's 40 ns filter gives a triangle fitted as the
+tester fits it (0.971, computed by the test from the staircase). ``fgmt_s2_p`` must equal ``fgmt_s1_p``.

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 
-// One part on the tester: the sequence, the model, the bench's ramp DAC on vtest and its meter of
-// voutp - voutn. With +meter_noise=FILE the meter's input also carries a noise record of the part, one
-// column for each side under test (scripts/noise_record.py).
+// One part on the tester: the sequence, the model, the bench's ramp DAC on vtest and its meter, which reads
+// the output that follows the floating node against vcmo through a first-order filter. With
+// +meter_noise=FILE the meter's input also carries a noise record of the part, one column for each side
+// under test (scripts/noise_record.py).
 module model_rig #(
   parameter real CsScaleP = 1.0,
   parameter real CpExtraP = 0.0,
@@ -10,6 +11,7 @@ module model_rig #(
   parameter bit T2Open = 1'b0,
   parameter bit StuckMeter = 1'b0,
   parameter real StepNs = 0.25,
+  parameter real MeterTauNs = 40.0,
   parameter bit Report = 1'b1
 ) (
   input real vdd,
@@ -24,7 +26,10 @@ module model_rig #(
   localparam int MeterBits = fgmt_calc::MeterBits;
 
   real vcmi = 0.8;
+  real vcmo = 0.8;
   real vtest = 0.8;
+  real filtered = 0.0;
+  real filter_weight;
   real voutp, voutn;
   logic [MeterBits-1:0] meter = 2**(MeterBits-1);
 
@@ -69,6 +74,7 @@ module model_rig #(
 
   initial begin
     string path;
+    filter_weight = 1.0 - $exp(-StepNs / MeterTauNs);
     if ($value$plusargs("meter_noise=%s", path))
       read_noise(path);
   end
@@ -86,11 +92,18 @@ module model_rig #(
   always @(voutp or voutn)
     vd = voutp - voutn;
 
-  // The bench's sample-and-hold: a reading is the meter's input where strobe falls, in offset binary. A
+  // the bench's anti-alias filter, one step of the model at a time
+  always #(StepNs) begin
+    real follower;
+    follower = (test_side ? voutp : voutn) - vcmo + meter_noise();
+    filtered = filtered + (follower - filtered) * filter_weight;
+  end
+
+  // The bench's sample-and-hold: a reading is the filtered input where strobe falls, in offset binary. A
   // stuck meter keeps its last reading through test mode.
   always @(negedge strobe) begin
     real count;
-    count = $floor((voutp - voutn + meter_noise()) / MeterLsb + 2.0**(MeterBits - 1) + 0.5);
+    count = $floor(filtered / MeterLsb + 2.0**(MeterBits - 1) + 0.5);
     if (count < 0.0)
       count = 0.0;
     if (count > 2.0**MeterBits - 1.0)

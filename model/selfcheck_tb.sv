@@ -5,7 +5,7 @@
 module selfcheck_tb #(
   parameter real Vdd = 1.8,
   parameter real NominalLsb = 0.000935,
-  parameter real TimeoutNs = 20000.0
+  parameter real TimeoutNs = 30000.0
 );
   localparam int FirstCode = 1;
   localparam int LastCode = 30;

@@ -12,12 +12,12 @@ module trim_tb #(
   parameter real Vdd = 1.8,
   parameter real RipplePeak = 25.0e-3,
   parameter real RippleHz = 1.0e6,
-  parameter real CmStepNs = 10600.0,
-  parameter real CmRippleStartNs = 12600.0,
-  parameter real SupplyRippleStartNs = 14600.0,
-  parameter real CmRippleStopNs = 16600.0,
+  parameter real CmStepNs = 21400.0,
+  parameter real CmRippleStartNs = 23400.0,
+  parameter real SupplyRippleStartNs = 25400.0,
+  parameter real CmRippleStopNs = 27400.0,
   parameter real CmStep = 50.0e-3,
-  parameter real EndNs = 18600.0,
+  parameter real EndNs = 29400.0,
   parameter bit Record = 1'b1,
   parameter real ModelStepNs = 0.25,
   parameter bit Report = 1'b1
@@ -77,10 +77,10 @@ module trim_tb #(
       fd = $fopen(samples, "w");
       if (fd == 0)
         $fatal(1, "cannot write %s", samples);
-      record(fd, "floor", 58);
-      record(fd, "cm", 68);
-      record(fd, "both", 78);
-      record(fd, "supply", 88);
+      record(fd, "floor", 112);
+      record(fd, "cm", 122);
+      record(fd, "both", 132);
+      record(fd, "supply", 142);
       $fclose(fd);
     end
     #(EndNs - $realtime);

@@ -16,7 +16,7 @@ import model_bench  # noqa: E402
 
 ARRAY_NAMES = ("cs_p", "cf_p", "cs_n0", "cf_n0") + tuple(f"trim_n{bit}" for bit in range(sizes.BITS))
 # the part ends here after its last measurement
-END_NS = 11000.0
+END_NS = 21400.0
 
 
 class DrawError(Exception):

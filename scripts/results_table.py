@@ -27,6 +27,7 @@ ROWS = [
     ("rejection", "trim.rejection_db", "at least 50 dB", "min", CORE),
     ("trim_floor", "trim.floor_uv", "at most 2.5 uV", "max", CORE),
     ("fgmt_error", "trim.fgmt_error_pct", "within 0.03 %", "both", CORE),
+    ("trim_noise_residual", "trim_noise.residual_pct", "at most 0.1 %", "max", "model, " + CORE + " noise (estimate)"),
     ("noise", "noise.total_uv", "at most 250 uV", "max", CORE + " (estimate)"),
     ("dm_phase_margin", "stab.dm_pm_deg", "at least 60 deg", "min", CORE),
     ("cm_phase_margin", "stab.cm_pm_deg", "at least 60 deg", "min", CORE),

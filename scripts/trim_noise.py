@@ -26,10 +26,10 @@ SEED = 1
 # records of 0.25 ns, the model's time step, long enough for the whole sequence; the lowest frequency is
 # the record's first bin
 RECORD_STEP = 0.25e-9
-RECORD_COUNT = 2 ** 16
+RECORD_COUNT = 2 ** 17
 RECORD_LOW = 1.0 / (RECORD_COUNT * RECORD_STEP)
 # the tester's sequence ends before this, and nothing after it is read
-SEQUENCE_NS = 10200.0
+SEQUENCE_NS = 21000.0
 
 PART_FIGURES = ["model_done", "model_fault", "model_status", "model_code", "model_ratio_p", "model_ratio_n"]
 
@@ -65,8 +65,8 @@ def part_result(text, where):
 
 def figures(parts):
     """Worst and median ratio mismatch after trim over the trimmed parts, in %, the share of parts refused,
-    over all and over the equal parts, and the spread of e_p - e_n over the parts that read both sides. Each
-    part is (equal, values) with values as part_result gives them."""
+    over all and over the equal parts, and the spread of e_p - e_n over the equal parts that read both sides.
+    Each part is (equal, values) with values as part_result gives them."""
     if not parts:
         raise model_bench.BenchError("no parts")
     residuals = []
@@ -82,7 +82,7 @@ def figures(parts):
         else:
             refused += 1
             refused_equal += is_equal
-        if "fgmt_e_p_pct" in values and "fgmt_e_n_pct" in values:
+        if is_equal and "fgmt_e_p_pct" in values and "fgmt_e_n_pct" in values:
             differences.append(values["fgmt_e_p_pct"] - values["fgmt_e_n_pct"])
     if not residuals:
         raise model_bench.BenchError(f"the tester refused every one of {len(parts)} parts")

@@ -12,6 +12,13 @@ package fgmt_calc;
   localparam real ErrorLimit = 0.02;
   // a measured trim step further than this from nominal means the code did not act
   localparam real StepTolerance = 0.5;
+  // A step is measured only across at least this many codes. Across fewer, the noise of the two readings of
+  // side n weighs more than the spread of the steps between codes, and the nominal step stands in.
+  localparam int MeasuredCodes = 4;
+  // The code moves to a neighbour only where that lowers the predicted residual by more than this share of the
+  // nominal step. A reading's noise then seldom moves a part across one of the longest steps, whose far side
+  // lies up to 0.12 % away.
+  localparam real MoveMargin = 0.3;
 
   // status codes, also driven on the tester's status pins
   localparam int Ok = 0;
@@ -161,7 +168,8 @@ package fgmt_calc;
   endtask
 
   // Side n was measured at mid code and again at code; step by one where the step measured between the two
-  // readings predicts a smaller residual. The nominal step stands in while code is still mid code.
+  // readings predicts a residual smaller by MoveMargin. The nominal step stands in for a code within
+  // MeasuredCodes of mid code, and at mid code the residual takes the mean of the two readings of side n.
   task automatic refine_code(input real error_p, input real error_n_mid, input real error_n_code, input int code,
                              input real lsb, output int status, output int refined, output real step);
     real residual, best, candidate;
@@ -173,14 +181,15 @@ package fgmt_calc;
       status = NotANumber;
       return;
     end
-    if (code != MidCode)
+    if (code - MidCode >= MeasuredCodes || MidCode - code >= MeasuredCodes) begin
       step = (error_n_code - error_n_mid) / (code - MidCode);
-    if (!(step / lsb - 1.0 <= StepTolerance && 1.0 - step / lsb <= StepTolerance)) begin
-      status = BadStep;
-      return;
+      if (!(step / lsb - 1.0 <= StepTolerance && 1.0 - step / lsb <= StepTolerance)) begin
+        status = BadStep;
+        return;
+      end
     end
-    residual = error_p - error_n_code;
-    best = (residual < 0.0) ? -residual : residual;
+    residual = error_p - (code == MidCode ? (error_n_mid + error_n_code) / 2.0 : error_n_code);
+    best = ((residual < 0.0) ? -residual : residual) - MoveMargin * lsb;
     for (offset = -1; offset <= 1; offset = offset + 2) begin
       candidate = residual - offset * step;
       if (candidate < 0.0)

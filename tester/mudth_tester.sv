@@ -6,10 +6,11 @@
 // dac is a two's complement code around the bench's idle level of vtest (vcmi), because d_cosim holds
 // every output at zero through the operating point and until the first change of the vector.
 // Every phase starts 15 ns past a multiple of 20 ns, so each reading falls 2 ns before an edge of the
-// bench's 5 MHz clock (95 ns + k*100 ns), and the plates' triangles start 1000 ns apart. The clock's
+// bench's 5 MHz clock (95 ns + k*100 ns), and the plates' ramps start whole clock periods apart. The clock's
 // feedthrough then lands on the same readings of both plates and cancels in e.
 // strobe tracks the meter's sample-and-hold for TrackNs and holds HoldNs before each reading, so every
 // reading is the output at one instant of its step and the meter's bits stand still when it is taken.
+// The meter reads the output that follows the floating node, against vcmo, so both sides rise on an up leg.
 // Test mode is entered only at StartNs plus whole clock periods, where clk is high, so every side starts
 // from track with x at vcmx and f at vcmo.
 module mudth_tester #(
@@ -17,7 +18,8 @@ module mudth_tester #(
   parameter real ClockNs = 200.0,
   parameter real ExitNs = 380.0,
   parameter real EntryNs = 175.0,
-  parameter real SwitchNs = 160.0,
+  parameter real SwitchNs = 240.0,
+  parameter real BottomNs = 400.0,
   parameter real SelectNs = 280.0,
   parameter real StepNs = 20.0,
   parameter real LeadNs = 2.0,
@@ -25,11 +27,12 @@ module mudth_tester #(
   parameter real HoldNs = 2.0,
   parameter int DriftSteps = 6,
   parameter int RampSteps = 18,
+  parameter int Triangles = 3,
   parameter int SkipSteps = 3,
-  parameter int StepCodes = 1750,
+  parameter int StepCodes = 2000,
   parameter real DacLsb = 12.5e-6,
   parameter real MeterLsb = 2.0e-6,
-  parameter real Gain = 0.94,
+  parameter real Gain = 0.47,
   parameter real Lsb = 0.000935,
   parameter bit Report = 1'b1,
   parameter bit Trace = 1'b0
@@ -181,6 +184,27 @@ module mudth_tester #(
     #(next - now);
   endtask
 
+  // Each plate is ramped as Triangles triangles in a row, and its up and down slopes are the means over its
+  // legs, so the triangles average the noise that every reading carries.
+  task automatic ramp_plate(output real up, output real down, inout int status);
+    real slope;
+    up = 0.0;
+    down = 0.0;
+    for (int triangle = 0; triangle < Triangles; triangle++) begin
+      ramp_phase(1'b0, slope, status);
+      up = up + slope / Triangles;
+      ramp_phase(1'b1, slope, status);
+      down = down + slope / Triangles;
+    end
+  endtask
+
+  // at least SelectNs after test_sel switches, and whole clock periods after the start of the Cs ramps
+  function automatic real select_wait();
+    real ramps;
+    ramps = 2.0 * Triangles * RampSteps * StepNs;
+    return $ceil((ramps + SelectNs) / ClockNs) * ClockNs - ramps;
+  endfunction
+
   task automatic measure_side(output real hold, output real up_cs, output real down_cs,
                               output real up_cf, output real down_cf, output int status);
     real drift_before, drift_after;
@@ -188,16 +212,15 @@ module mudth_tester #(
     #(SwitchNs);
     hold_phase(drift_before, status);
 
+    // the meter's filter settles from the step to the bottom code before the first reading of a ramp
     dac = RampStart;
-    #(SwitchNs);
-    ramp_phase(1'b0, up_cs, status);
-    ramp_phase(1'b1, down_cs, status);
+    #(BottomNs);
+    ramp_plate(up_cs, down_cs, status);
 
     // bp and f swap with vtest at the bottom code, so x does not move
     test_sel = 1'b1;
-    #(SelectNs);
-    ramp_phase(1'b0, up_cf, status);
-    ramp_phase(1'b1, down_cf, status);
+    #(select_wait());
+    ramp_plate(up_cf, down_cf, status);
 
     dac = '0;
     test_sel = 1'b0;
@@ -232,7 +255,7 @@ module mudth_tester #(
   task automatic trim_sequence(output int status);
     #(StartNs);
 
-    test_side_at(1'b0, -Expected, error_p, status);
+    test_side_at(1'b0, Expected, error_p, status);
     show_side("p", error_p);
     if (status != Ok)
       return;

@@ -47,7 +47,9 @@ def test_refused_parts_have_no_residual_and_are_counted():
 
 
 def test_the_spread_of_e_differences():
-    parts = [(True, part(e_p=0.1, e_n=0.0)), (True, part(e_p=0.0, e_n=0.1)), (True, part(e_p=0.3))]
+    # the spread parts differ by their own ratios, so only the equal ones count
+    parts = [(True, part(e_p=0.1, e_n=0.0)), (True, part(e_p=0.0, e_n=0.1)), (True, part(e_p=0.3)),
+             (False, part(e_p=0.5, e_n=0.0))]
     assert trim_noise.figures(parts)["e_difference_spread_pct"] == pytest.approx(0.1 * 2 ** 0.5, rel=1e-9)
 
 
@@ -118,7 +120,7 @@ def test_the_model_meter_adds_each_side_record_at_its_time(tmp_path):
     _, quiet = run_rig(tmp_path, None)
     # a drift of 1 mV/us on side n's readings only, 0.5 ns a value
     records = tmp_path / "records.txt"
-    write_records(records, 22000, 0.5, lambda time: 0.0, lambda time: 1e-6 * time)
+    write_records(records, 44000, 0.5, lambda time: 0.0, lambda time: 1e-6 * time)
     result, noisy = run_rig(tmp_path, records)
     assert result.returncode == 0, result.stdout + result.stderr
     assert noisy["fgmt_sd_n"] - quiet["fgmt_sd_n"] == pytest.approx(1e-3, rel=0.02)

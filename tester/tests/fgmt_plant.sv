@@ -47,14 +47,15 @@ module fgmt_plant #(
            + drift * floating + DriftRise * floating * floating;
   endfunction
 
+  // the meter reads the output that follows the floating node, against vcmo
   task automatic update();
     real difference;
     if (!test_en)
       difference = 0.0;
     else if (!test_side)
-      difference = 2.0 * Vcmo - 2.0 * node(CsP, CfP, CpP, DriftP);
+      difference = node(CsP, CfP, CpP, DriftP) - Vcmo;
     else
-      difference = 2.0 * node(CsN0 + trim * StepF, CfN, CpN, DriftN) - 2.0 * Vcmo;
+      difference = node(CsN0 + trim * StepF, CfN, CpN, DriftN) - Vcmo;
     if (Invert)
       difference = -difference;
     if (!(Stuck && test_en))

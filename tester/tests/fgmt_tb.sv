@@ -43,7 +43,7 @@ module fgmt_tb;
   localparam real Lsb = 0.000935;
   localparam real Cf = 2.0e-12;
   localparam real Step = Lsb * Cf;
-  localparam real Expected = 10281.25;
+  localparam real Expected = 5875.0;
 
   int passed = 0;
   int failed = 0;
@@ -72,7 +72,7 @@ module fgmt_tb;
   fgmt_case #(.CsP(0.997 * Cf)) n_large (done[2], fault[2], status[2], code[2], written[2]);
   fgmt_case #(.CsP(Cf + 4.3 * 1.12 * Step), .StepF(1.12 * Step)) step_high (done[3], fault[3], status[3], code[3],
                                                                               written[3]);
-  fgmt_case #(.CsP(Cf + 4.6 * 0.88 * Step), .StepF(0.88 * Step)) step_low (done[4], fault[4], status[4], code[4],
+  fgmt_case #(.CsP(Cf + 4.7 * 0.88 * Step), .StepF(0.88 * Step)) step_low (done[4], fault[4], status[4], code[4],
                                                                              written[4]);
   fgmt_case #(.CsP(1.003 * Cf), .Drift(2.0e-5)) drift (done[5], fault[5], status[5], code[5], written[5]);
   fgmt_case #(.OpenT2(1'b1), .Drift(2.0e-6)) open_t2 (done[6], fault[6], status[6], code[6], written[6]);
@@ -84,7 +84,7 @@ module fgmt_tb;
   fgmt_case #(.CsP(1.0001 * Cf)) near_mid (done[12], fault[12], status[12], code[12], written[12]);
   fgmt_case #(.CsP(1.003 * Cf), .DriftRise(2.0e-9)) drift_rise (done[13], fault[13], status[13], code[13],
                                                                written[13]);
-  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(9113.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(17113.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
   fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2113.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
 
   task automatic expect_trim(input int index, input string name, input int target);
@@ -223,20 +223,36 @@ module fgmt_tb;
     check(code_value == 21, "a step 12% high first asks for one code too many");
     refine_code(4.3 * 1.12 * Lsb, 0.0, 5 * 1.12 * Lsb, 21, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 20 && near(step, 1.12 * Lsb, 1e-12), "a step 12% high is corrected");
-    first_code(4.6 * 0.88 * Lsb, 0.0, Lsb, status_value, code_value);
+    first_code(4.7 * 0.88 * Lsb, 0.0, Lsb, status_value, code_value);
     check(code_value == 20, "a step 12% low first asks for one code too few");
-    refine_code(4.6 * 0.88 * Lsb, 0.0, 4 * 0.88 * Lsb, 20, Lsb, status_value, refined, step);
+    refine_code(4.7 * 0.88 * Lsb, 0.0, 4 * 0.88 * Lsb, 20, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 21 && near(step, 0.88 * Lsb, 1e-12), "a step 12% low is corrected");
     refine_code(-4.3 * 1.12 * Lsb, 0.0, -5 * 1.12 * Lsb, 11, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 12, "a step 12% high is corrected below mid code");
     refine_code(3.2 * Lsb, 0.0, 3 * Lsb, 19, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 19, "a right code is kept");
-    refine_code(0.6 * Lsb, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    refine_code(0.7 * Lsb, 0.0, 0.0, 16, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 17 && near(step, Lsb, 0.0), "mid code steps with the nominal step");
-    refine_code(3.2 * Lsb, 0.0, -3 * Lsb, 19, Lsb, status_value, refined, step);
+    refine_code(0.62 * Lsb, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 16, "a residual of 0.62 step stays, short of the margin");
+    refine_code(-0.68 * Lsb, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 15, "a residual of -0.68 step moves down, past the margin");
+    refine_code(0.7 * Lsb, -0.2 * Lsb, 0.1 * Lsb, 16, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 17, "at mid code the residual takes both readings of side n, not the last");
+    refine_code(0.7 * Lsb, 0.1 * Lsb, -0.2 * Lsb, 16, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 17, "at mid code the residual takes both readings of side n, not the first");
+    refine_code(5.2 * Lsb, 0.0, -5 * Lsb, 21, Lsb, status_value, refined, step);
     check(status_value == BadStep, "a code that moves side n the wrong way is refused");
-    refine_code(3.2 * Lsb, 0.0, 0.0, 19, Lsb, status_value, refined, step);
-    check(status_value == BadStep, "a code that does not move side n is refused");
+    refine_code(4.2 * Lsb, 0.0, 0.0, 20, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a code four steps from mid that does not move side n is refused");
+    refine_code(-4.2 * Lsb, 0.0, 0.0, 12, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a code four steps under mid that does not move side n is refused");
+    refine_code(6.7 * Lsb, 0.0, 6.0 * Lsb, 19, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 20 && near(step, Lsb, 0.0),
+          "a code three steps from mid steps with the nominal step, not the measured one");
+    refine_code(-6.7 * Lsb, 0.0, -6.0 * Lsb, 13, Lsb, status_value, refined, step);
+    check(status_value == Ok && refined == 12 && near(step, Lsb, 0.0),
+          "a code three steps under mid steps with the nominal step");
     refine_code(15.9 * Lsb, 0.0, 15.0 * Lsb, 31, Lsb, status_value, refined, step);
     check(status_value == CodeRange, "a step to code 32 is refused");
     refine_code(-16.9 * Lsb, 0.0, -16.0 * Lsb, 0, Lsb, status_value, refined, step);
@@ -270,7 +286,7 @@ module fgmt_tb;
   end
 
   initial begin
-    #20000;
+    #30000;
     $display("FAIL the sequence did not finish");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1);

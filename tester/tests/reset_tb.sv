@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
 
 module reset_tb #(
-  parameter int BoundPeriods = 60
+  parameter int BoundPeriods = 110
 );
   localparam real ClockNs = 200.0;
   localparam real Cf = 2.0e-12;
   localparam real StepF = 1.87e-15;
   // inside the Cs triangle of side n at mid code
-  localparam real InterruptNs = 5105.0;
+  localparam real InterruptNs = 9105.0;
   localparam logic [31:0] Idle = {1'b0, 3'b000, 5'd16, 1'b0, 1'b0, 4'd0, 17'd0};
 
   logic restart = 1'b0;
