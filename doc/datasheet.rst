@@ -111,10 +111,13 @@ Trim
 With code c, Cs_n = 0.985·Cf0 + c·LSB. Each bit is the difference of two rectangular units of the
 main unit's length, so the LSB stays between 0.092 % and 0.095 % of Cf at every capacitance corner
 (``caparray_lsb`` block bench, schematic). On the extracted array the mean step over the code range is
-0.0930 % to 0.0952 % and no step departs from the mean by more than 0.20 of it (``trim_lsb`` and
-``trim_dnl``, model on the extracted array, ``signoff sim signoff/mudth.toml model_trim`` at tt,
-ss_cold, ss_hot and ff_hot). Bit 0 adds 1.892 fF at tt against 1.894 fF for a step of the other bits,
-and the shortest step is the carry from code 15 to 16. ``signoff run signoff/th_caparray.toml``
+0.0926 % to 0.0947 %, and the largest departure of a single step from the mean is 0.364 of it at tt,
+0.322 at ss_cold and ss_hot and 0.414 at ff_hot (``trim_lsb`` and ``trim_dnl``, model on the extracted
+array, ``signoff sim signoff/mudth.toml model_trim`` at the four corners). Single steps run from
+0.0555 % to 0.1189 % of Cf, and the shortest is the carry from code 15 to 16. A bit's step depends on the
+state of its neighbouring bits, because neighbouring trim plates couple. From code 0, bit 0 adds
+1.568 fF at tt (0.83 of the mean step), and 2.22 fF while bit 1 is set. Each pair of neighbouring bits
+that are both set adds 0.648 to 0.865 fF more (``layout.rst``). ``signoff run signoff/th_caparray.toml``
 reads 0.0912 % to 0.0936 % for the step that it measures.
 
 The trim code is static. It must be driven from a register on the macro's own ``vdd``, because the
@@ -141,7 +144,9 @@ The tester (``tester/mudth_tester.sv``, described in ``tester.rst``) measures ea
 the floating-gate measurement technique and writes the code. A tester that follows this sequence on
 other equipment must keep its rules:
 
-#. Run in normal mode for at least 1.4 µs after power-up, so the common-mode feedback has settled.
+#. Run in normal mode for at least 5 µs after the supply starts to rise, so the bias and the
+   common-mode feedback have settled. The row ``startup`` reads 2.7 to 3.7 µs from a 1 µs supply ramp
+   over the four corners, against its limit of 5 µs.
 #. Raise ``test_en`` only while ``clk`` is high, with ``vtest`` at 0.8 V and ``test_sel`` low.
    ``test_side`` selects the side (0 is p) and must not change inside test mode.
 #. Read the output that follows x (``voutn`` while side p is under test) against ``vcmo``, through a

@@ -60,7 +60,7 @@ residual by more than 0.3 of the nominal step (``fgmt_calc::MoveMargin``). The p
 measured between the two readings of side n when c lies at least 4 codes from 16
 (``fgmt_calc::MeasuredCodes``), and the nominal step nearer to 16. At code 16 the residual takes the mean
 of the two readings of side n. Each reading carries the test-mode noise, which on a step measured over
-one or two codes weighs more than the spread of the steps between codes (0.055 % to 0.117 % of Cf on
+one or two codes weighs more than the spread of the steps between codes (0.0555 % to 0.1189 % of Cf on
 the extracted array). Without the margin, the same part of the 40 in ``trim_noise`` (below) moved across
 one of the longest steps at tt, ss_hot and ff_hot and was left 0.087 % to 0.090 % off, where the code
 it came from left it within 0.03 %.
@@ -71,12 +71,20 @@ coincides with one. The Cf triangles of a side start a whole number of clock per
 triangles (2600 ns), so the clock's feedthrough lands on the same readings of both plates and cancels
 in e. A bench with another clock phase must shift ``StartNs`` to keep this alignment.
 
-The times below are those of the default parameters, from the start of the run. Test mode is entered
-only after 1.4 µs of normal operation, because the CMFB keeps its last control charge through test mode
-and must have settled from the power-up operating point first (at ss_hot an entry at 200 ns left the
-output common mode near 1.07 V and one output at the rail). A settling time of 240 ns comes before each
-drift window, 400 ns before the Cs triangles and 440 ns before the Cf triangles, counted from the last
-change of the pins.
+The times below are those of the default parameters. They count from a part that has been powered for
+at least 5 µs, the limit of the row ``startup``, which reads 2.7 to 3.7 µs from a 1 µs supply ramp over
+the four corners. The trim benches start from a settled operating point and enter test mode after
+1.4 µs of normal operation, which lets the CMFB settle from the operating point, because it keeps its
+last control charge through test mode (at ss_hot an entry at 200 ns left the output common mode near
+1.07 V and one output at the rail). A sequence started sooner after the supply starts to rise needs
+``StartNs`` raised to match. Entered 1.4 µs after a fast supply ramp, it finds the bias lines still
+slewing and the follower off the floating node, and refuses a good part. A run at tt from a 10 ns
+ramp, with the earlier meter on ``voutp - voutn``, read S1 = +1.85 V/µs and S2 = +8.4 V/µs where about
+-1.07 V/µs each was right, and refused the part with status 3. Entered at 5 µs, the same run read e_p
+within 0.0024 % of a run from the operating point.
+
+A settling time of 240 ns comes before each drift window, 400 ns before the Cs triangles and 440 ns
+before the Cf triangles, counted from the last change of the pins.
 
 .. list-table::
    :header-rows: 1
