@@ -167,9 +167,11 @@ other equipment must keep its rules:
 
 The part is refused and no code is written when a corrected leg has the wrong sign or is more than
 30 % from its expected magnitude, when abs(e) reaches 2 % on either side, when the code would need
-clamping, when the step measured between the two readings of side n, 4 or more codes apart, is more
-than 50 % from the nominal step, or when the meter repeats a reading on a ramp. One reading of a leg that stands far off
-the leg's line is left out of its fit as a meter glitch. ``tester.rst`` lists the status codes.
+clamping, when the meter repeats a reading on a ramp, when the residual read at c is 0.25 % or more, or
+when the step measured between the two readings of side n is further from the nominal step than 50 %
+of it, or than 1.5 nominal steps over the codes between them where that is more. One reading of a leg
+that stands far off the leg's line is left out of its fit as a meter glitch. ``tester.rst`` lists the
+status codes.
 
 Results
 -------

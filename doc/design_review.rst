@@ -252,3 +252,32 @@ cells and the assembly still to be drawn, and no run covers them yet.
      - The target is about 2.2 minutes a trim run at ss_cold.
      - the table of processor time per bench from the CI run in the README
        (``scripts/bench_times.py``)
+
+Later cases
+-----------
+
+The cases below came from runs of the built design. The changed test sequence of DR-23 then went to
+one reviewer who had only the specification, the plan and the change, and who worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - Readings carried 1 mV rms of common-mode noise: 26 of 40 noisy model parts refused, worst
+       residual 1.20 %.
+     - serious
+     - Follower output through 40 ns, three triangles a plate, move margin; step window kept for
+       stuck bits.
+     - ``trim_noise_residual``; ``fgmt_tb``
+   * - DR-24
+     - The datasheet allowed test mode 1.4 µs after power-up; start-up takes up to 3.7 µs, and an
+       early entry refuses good parts.
+     - moderate
+     - Test mode 5 µs after the supply starts to rise.
+     - row ``startup``

@@ -63,11 +63,19 @@ of the two readings of side n. Each reading carries the test-mode noise, which o
 one or two codes weighs more than the spread of the steps between codes (0.0555 % to 0.1189 % of Cf on
 the extracted array). Without the margin, the same part of the 40 in ``trim_noise`` (below) moved across
 one of the longest steps at tt, ss_hot and ff_hot and was left 0.087 % to 0.090 % off, where the code
-it came from left it within 0.03 %.
+it came from left it within 0.03 %. The margin leaves a noiseless part up to about 0.06 % off where the
+next code would leave less.
+
+The step measured between code 16 and c must lie within 50 % of the nominal step, or within 1.5 nominal
+steps over the codes measured where that is wider, and the residual read at c must be under 0.25 %, or
+the part is refused (status 8). The wider window over one or two codes keeps the readings' noise from
+refusing good parts, and still refuses a part whose bit 1 or higher does not act: a bit stuck at its
+mid-code level moves the step by at least two nominal steps over one code and one over two. A stuck
+bit 0 is not caught, and leaves a part up to about one step further off.
 
 Every phase starts 15 ns past a multiple of 20 ns. On the bench the clock edges fall at 95 ns + k·100 ns
-and the clock keeps running in test mode, so each reading is taken 2 ns before an edge and every DAC step
-coincides with one. The Cf triangles of a side start a whole number of clock periods after its Cs
+and the clock keeps running in test mode, so each reading is taken 2 ns before a DAC step, every fifth
+one 2 ns before a clock edge, and every clock edge coincides with a DAC step. The Cf triangles of a side start a whole number of clock periods after its Cs
 triangles (2600 ns), so the clock's feedthrough lands on the same readings of both plates and cancels
 in e. A bench with another clock phase must shift ``StartNs`` to keep this alignment.
 
@@ -199,8 +207,9 @@ the first code is written, so a refusal at that point returns the code to 16.
      - a reading has an unknown bit
    * - 8
      - BadStep
-     - the first code lies 4 or more codes from 16, and the step measured on side n is more than 50 %
-       from nominal or of the wrong sign
+     - the step measured on side n between code 16 and the first code is further from nominal than
+       50 % of it, or than 1.5 nominal steps over the codes measured where that is more; or the
+       residual read at the first code is 0.25 % or more
 
 Pins
 ----
@@ -338,7 +347,7 @@ written. A reading with its 16 low bits lost in the Cf up leg of side n, or in t
 (``GlitchNs`` of the stand-in), must leave the code and e_p as they are without it.
 
 The planted fault ``tests/faults/tester_code_sign.patch`` reverses the sign of the first code in
-``first_code``. With it applied to a copy of the tree, 17 of the 86 checks of this testbench fail
+``first_code``. With it applied to a copy of the tree, 17 of the 96 checks of this testbench fail
 (side p 0.3 % large ends at code 14 in place of 19).
 
 The reset run checks the tester's pins for unknown bits and its restart, again against the
@@ -370,7 +379,7 @@ below and exits non-zero through ``$fatal`` on any failure. The sign-off row ``t
      - 0
    * - ``checks``
      - checks for unknown bits
-     - 4804
+     - 4698
    * - ``sequences``
      - sequences that reached ``done``
      - 2

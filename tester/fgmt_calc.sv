@@ -10,10 +10,17 @@ package fgmt_calc;
   // every corrected slope within this fraction of its expected value
   localparam real SlopeTolerance = 0.3;
   localparam real ErrorLimit = 0.02;
-  // a measured trim step further than this from nominal means the code did not act
+  // A measured trim step further than StepTolerance from nominal means the code did not act. Over fewer
+  // than three codes the window widens to StepNoise nominal steps over the codes measured, because the two
+  // readings of side n carry the test-mode noise. Bit 1 stuck at its mid-code level still moves the step
+  // by two nominal steps over one code, and by one over two.
   localparam real StepTolerance = 0.5;
-  // A step is measured only across at least this many codes. Across fewer, the noise of the two readings of
-  // side n weighs more than the spread of the steps between codes, and the nominal step stands in.
+  localparam real StepNoise = 1.5;
+  // a residual this large at the first code means the code did not act either
+  localparam real ResidualLimit = 0.0025;
+  // A step takes part in the prediction only when measured across at least this many codes. Across fewer,
+  // the noise of the two readings of side n weighs more than the spread of the steps between codes, and
+  // the nominal step stands in.
   localparam int MeasuredCodes = 4;
   // The code moves to a neighbour only where that lowers the predicted residual by more than this share of the
   // nominal step. A reading's noise then seldom moves a part across one of the longest steps, whose far side
@@ -172,8 +179,8 @@ package fgmt_calc;
   // MeasuredCodes of mid code, and at mid code the residual takes the mean of the two readings of side n.
   task automatic refine_code(input real error_p, input real error_n_mid, input real error_n_code, input int code,
                              input real lsb, output int status, output int refined, output real step);
-    real residual, best, candidate;
-    int offset;
+    real residual, best, candidate, measured, tolerance;
+    int offset, span;
     refined = code;
     step = lsb;
     status = Ok;
@@ -181,14 +188,23 @@ package fgmt_calc;
       status = NotANumber;
       return;
     end
-    if (code - MidCode >= MeasuredCodes || MidCode - code >= MeasuredCodes) begin
-      step = (error_n_code - error_n_mid) / (code - MidCode);
-      if (!(step / lsb - 1.0 <= StepTolerance && 1.0 - step / lsb <= StepTolerance)) begin
+    if (code != MidCode) begin
+      span = (code > MidCode) ? code - MidCode : MidCode - code;
+      tolerance = (StepNoise / span > StepTolerance) ? StepNoise / span : StepTolerance;
+      measured = (error_n_code - error_n_mid) / (code - MidCode);
+      if (!(measured / lsb - 1.0 <= tolerance && 1.0 - measured / lsb <= tolerance)) begin
+        step = measured;
         status = BadStep;
         return;
       end
+      if (span >= MeasuredCodes)
+        step = measured;
     end
     residual = error_p - (code == MidCode ? (error_n_mid + error_n_code) / 2.0 : error_n_code);
+    if (!(residual < ResidualLimit && residual > -ResidualLimit)) begin
+      status = BadStep;
+      return;
+    end
     best = ((residual < 0.0) ? -residual : residual) - MoveMargin * lsb;
     for (offset = -1; offset <= 1; offset = offset + 2) begin
       candidate = residual - offset * step;

@@ -15,6 +15,7 @@ module fgmt_plant #(
   parameter bit OpenT2 = 1'b0,
   parameter bit Stuck = 1'b0,
   parameter bit Invert = 1'b0,
+  parameter int StuckHigh = -1,
   parameter real GlitchNs = -100.0,
   parameter real DacLsb = 12.5e-6,
   parameter real MeterLsb = 2.0e-6
@@ -29,7 +30,9 @@ module fgmt_plant #(
   wire test_en = pins[30];
   wire test_side = pins[29];
   wire test_sel = pins[28];
-  wire [4:0] trim = pins[27:23];
+  wire [4:0] code = pins[27:23];
+  // the code that acts on side n, with one bit stuck high where StuckHigh names it
+  wire [4:0] trim = (StuckHigh >= 0) ? code | (5'd1 << StuckHigh) : code;
   wire signed [16:0] dac = pins[16:0];
 
   realtime float_start = 0;

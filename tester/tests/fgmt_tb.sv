@@ -8,6 +8,7 @@ module fgmt_case #(
   parameter bit OpenT2 = 1'b0,
   parameter bit Stuck = 1'b0,
   parameter bit Invert = 1'b0,
+  parameter int StuckHigh = -1,
   parameter real GlitchNs = -100.0
 ) (
   output wire done,
@@ -24,7 +25,8 @@ module fgmt_case #(
   // Cs_n at code 16 equals Cf, and every case but the step cases has the nominal step
   fgmt_plant #(
     .CsP(CsP), .CsN0(2.0e-12 - 16 * StepF), .StepF(StepF), .DriftP(Drift), .DriftN(-Drift),
-    .DriftRise(DriftRise), .OpenT2(OpenT2), .Stuck(Stuck), .Invert(Invert), .GlitchNs(GlitchNs)
+    .DriftRise(DriftRise), .OpenT2(OpenT2), .Stuck(Stuck), .Invert(Invert), .StuckHigh(StuckHigh),
+    .GlitchNs(GlitchNs)
   ) plant (.pins(pins), .meter(meter));
 
   assign done = pins[22];
@@ -62,10 +64,10 @@ module fgmt_tb;
   endfunction
 
   // sequence cases
-  wire [15:0] done, fault;
-  wire [3:0] status [16];
-  wire [4:0] code [16];
-  wire [15:0] written;
+  wire [16:0] done, fault;
+  wire [3:0] status [17];
+  wire [4:0] code [17];
+  wire [16:0] written;
 
   fgmt_case #(.CsP(Cf)) matched (done[0], fault[0], status[0], code[0], written[0]);
   fgmt_case #(.CsP(1.003 * Cf)) p_large (done[1], fault[1], status[1], code[1], written[1]);
@@ -86,6 +88,7 @@ module fgmt_tb;
                                                                written[13]);
   fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(17113.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
   fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2113.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
+  fgmt_case #(.CsP(0.998 * Cf), .StuckHigh(4)) stuck_bit (done[16], fault[16], status[16], code[16], written[16]);
 
   task automatic expect_trim(input int index, input string name, input int target);
     check(!fault[index] && status[index] == Ok && code[index] == target, {name, " trims to its code"});
@@ -243,14 +246,32 @@ module fgmt_tb;
     check(status_value == Ok && refined == 17, "at mid code the residual takes both readings of side n, not the first");
     refine_code(5.2 * Lsb, 0.0, -5 * Lsb, 21, Lsb, status_value, refined, step);
     check(status_value == BadStep, "a code that moves side n the wrong way is refused");
+    refine_code(1.2 * Lsb, 0.0, 2.6 * Lsb, 17, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a step of 2.6 nominal over one code is refused");
+    refine_code(1.2 * Lsb, 0.0, 2.4 * Lsb, 17, Lsb, status_value, refined, step);
+    check(status_value == Ok && near(step, Lsb, 0.0), "a step of 2.4 nominal over one code is taken, with the nominal step");
+    refine_code(-1.2 * Lsb, 0.0, 0.6 * Lsb, 15, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a step of -0.6 nominal over one code is refused");
+    refine_code(2.2 * Lsb, 0.0, 3.6 * Lsb, 18, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a step of 1.8 nominal over two codes is refused");
+    refine_code(2.2 * Lsb, 0.0, 3.4 * Lsb, 18, Lsb, status_value, refined, step);
+    check(status_value == Ok, "a step of 1.7 nominal over two codes is taken");
+    refine_code(-3.0 * Lsb, 0.0, -1.4 * Lsb, 13, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a step of 0.47 nominal over three codes is refused");
+    refine_code(0.0026, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a residual of 0.26 % at the first code is refused");
+    refine_code(-0.0026, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    check(status_value == BadStep, "a residual of -0.26 % at the first code is refused");
+    refine_code(0.0024, 0.0, 0.0, 16, Lsb, status_value, refined, step);
+    check(status_value == Ok, "a residual of 0.24 % at the first code is taken");
     refine_code(4.2 * Lsb, 0.0, 0.0, 20, Lsb, status_value, refined, step);
     check(status_value == BadStep, "a code four steps from mid that does not move side n is refused");
     refine_code(-4.2 * Lsb, 0.0, 0.0, 12, Lsb, status_value, refined, step);
     check(status_value == BadStep, "a code four steps under mid that does not move side n is refused");
-    refine_code(6.7 * Lsb, 0.0, 6.0 * Lsb, 19, Lsb, status_value, refined, step);
+    refine_code(4.95 * Lsb, 0.0, 4.2 * Lsb, 19, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 20 && near(step, Lsb, 0.0),
           "a code three steps from mid steps with the nominal step, not the measured one");
-    refine_code(-6.7 * Lsb, 0.0, -6.0 * Lsb, 13, Lsb, status_value, refined, step);
+    refine_code(-4.95 * Lsb, 0.0, -4.2 * Lsb, 13, Lsb, status_value, refined, step);
     check(status_value == Ok && refined == 12 && near(step, Lsb, 0.0),
           "a code three steps under mid steps with the nominal step");
     refine_code(15.9 * Lsb, 0.0, 15.0 * Lsb, 31, Lsb, status_value, refined, step);
@@ -275,6 +296,9 @@ module fgmt_tb;
     expect_trim(13, "drift rising through the ramps", 19);
     expect_trim(14, "a glitch on side n's Cf up leg", 19);
     expect_trim(15, "a glitch on side p's Cs up leg", 19);
+    // the first code reaches the pins before side n is read at it, and the refusal takes it back to 16
+    check(fault[16] && status[16] == BadStep && code[16] == MidCode,
+          "bit 4 of side n stuck high at first code 14 is refused and left at mid code");
     check(near(glitch_p.tester.error_p, matched_p_large_error(), 1e-6), "a glitch leaves e_p as it was");
     check(near(drift_rise.tester.error_p, 2.0 * 0.003 / 2.003, 2e-5) && near(drift_rise.tester.error_n_mid, 0.0, 2e-5),
           "drift rising through the ramps does not enter e");
