@@ -175,7 +175,6 @@ MODEL := tester/fgmt_calc.sv tester/mudth_tester.sv $(MODEL_PART) model/model_ri
 MODEL_DIR := $(BUILD)/model
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := $(BUILD)/signoff/mudth.sim.model_trim/spec/model_trim
-cap_corner = $(if $(filter tt,$(1)),typical,$(if $(filter ff_hot,$(1)),low,high))
 
 model-selfcheck:
 	@mkdir -p $(MODEL_DIR)
@@ -194,8 +193,9 @@ model-params: all
 model-records: model-params
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "== $$corner"; \
+	  case $$corner in tt) cap=typical;; ff_hot) cap=low;; *) cap=high;; esac; \
 	  python3 scripts/model_draws.py --params $(MODEL_DIR)/$$corner/model_params.txt \
-	    --cap $(call cap_corner,$$corner) --draws 1000 --seed 1 --jobs 3 --out $(MODEL_DIR)/$$corner/draws || exit 1; \
+	    --cap $$cap --draws 1000 --seed 1 --jobs 3 --out $(MODEL_DIR)/$$corner/draws || exit 1; \
 	  mkdir -p $(MODEL_DIR)/$$corner/sfdr; \
 	  iverilog -g2012 -o $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp $(MODEL_PART) model/sfdr_tb.sv || exit 1; \
 	  vvp -n $(MODEL_DIR)/$$corner/sfdr/sfdr.vvp +model_params=$(MODEL_DIR)/$$corner/model_params.txt \

@@ -135,7 +135,8 @@ tested with p and n exchanged.
 The tester reads the output that follows x, against ``vcmo``. The free output holds the common-mode
 loop's error, which in test mode carries the bias and current-source noise. At tt ``voutp - voutn``
 carries 1.01 mV rms from 30 kHz to 2 GHz and ``voutn - vcmo`` 0.12 mV rms (.noise in
-``benches/test_noise.sp`` on the extracted core, printed by the bench ``trim_noise``).
+``benches/test_noise.sp`` on the extracted core, as the bench ``trim_noise`` printed them at commits
+061ce04 and 8fe3795).
 
 Test-mode sequence
 ------------------
@@ -180,7 +181,7 @@ The rejection after trim is measured on held samples in three windows of one rip
 starting 1 µs after the change before it: 50 mVpp at 1 MHz on the input common mode alone, on the
 supply as well, and on the supply alone. The row ``rejection`` judges all three, and the floor is the
 same DFT over a ripple-free window after a 50 mV common-mode step. The table gives the worst figure of each row at each corner from one run of ``.ci/run`` on a clean
-clone of commit 3936b83 (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
+clone of commit 8fe3795 (``signoff run signoff/mudth.toml``), in the unit of its limit. The source column says what was
 simulated. ``extracted core`` is the whole circuit in ngspice with th_bootsw and th_caparray from their
 extracted layouts (Magic, capacitance only) and th_clkgen, th_switches, th_ota, th_cmfb and th_bias
 from their schematics. ``model`` is the real-number model in Icarus with parameters from block

@@ -185,7 +185,7 @@ that the same run reads over a ripple-free window.
      - 19
      - 19
    * - rejection, both ripples
-     - 54.08 dB
+     - 54.07 dB
      - 55.35 dB
    * - rejection, common-mode ripple alone
      - 53.68 dB
@@ -194,10 +194,10 @@ that the same run reads over a ripple-free window.
      - 75.12 dB
      - 82.00 dB
    * - floor
-     - 0.0022 µV
+     - 0.0021 µV
      - 0 µV
 
-``model.agreement_db`` reads 1.28 dB against the limit of 3 dB in the CI run of commit 3936b83. It
+``model.agreement_db`` reads 1.28 dB against the limit of 3 dB in the CI run of commit 8fe3795. It
 is taken with both ripples applied, the specification's figure. The supply path alone disagrees by
 6.9 dB, at a level 21 dB below the common-mode path, so the model's supply rejection is the part of
 it to improve; the common-mode path agrees within 1.35 dB. Most of the rejected ripple is the k·ΔP
@@ -209,7 +209,9 @@ Records
 
 ``make model-records`` runs the records below at each corner from the parameter files of
 ``make model-params``, and ``make plots`` draws the datasheet's figures from them. The numbers here
-come from one such run.
+come from one such run on the tester of commit 1bb634d, with the trims over the draws run again on the
+tester of commit 8fe3795 at the capacitance corner of each corner (typical at tt, low at ff_hot, high
+at ss_cold and ss_hot).
 
 Trim over 1000 mismatch draws (``scripts/model_draws.py``, seed 1). Each draw moves every MIM unit of
 the array by its own Gaussian draw with the kit's area mismatch of ``cap_mim_m3_1`` (0.47 % µm over
@@ -228,38 +230,35 @@ trims the model part with side p's Cs at its drawn value.
      - Residuals over 0.05 %
    * - tt
      - 0
-     - 15 to 18
-     - 0.033 %
-     - 0.0016 % and 0.024 %
-     - -0.057 %
-     - 2
+     - 15 to 17
+     - 0.029 %
+     - -0.0004 % and 0.022 %
+     - -0.047 %
+     - 0
    * - ss_cold
      - 0
      - 15 to 17
      - 0.029 %
-     - 0.0010 % and 0.023 %
-     - -0.050 %
+     - -0.0003 % and 0.022 %
+     - -0.046 %
      - 0
    * - ss_hot
      - 0
      - 15 to 17
      - 0.029 %
-     - 0.0009 % and 0.023 %
-     - -0.050 %
+     - -0.0003 % and 0.022 %
+     - 0.047 %
      - 0
    * - ff_hot
      - 0
-     - 15 to 18
-     - 0.038 %
-     - 0.0008 % and 0.025 %
-     - -0.082 %
-     - 7
+     - 15 to 17
+     - 0.030 %
+     - -0.0004 % and 0.022 %
+     - 0.047 %
+     - 0
 
-Every residual is under the 0.1 % limit. The draws over half a step come from bit 0's short step
-(``failures.rst``). On ff_hot draw 302, for example, the mid-code mismatch is 0.1165 %, the first
-code is 17, and the step measured from 16 to 17 is bit 0's 0.075 %. The tester predicts a smaller
-residual at 18 and moves there, but the step from 17 to 18 is 0.113 %, so the residual ends at
--0.078 % where 17 would have left 0.042 %.
+Every residual is under 0.05 %. The draws are noiseless, and the bench ``trim_noise`` gives the
+residual with the test-mode noise of each reading (``tester.rst``).
 
 SFDR from 4096 held samples of a 2.401 MHz full-scale tone (bin 1967) at code 16, read with
 ``scripts/sfdr.py``: 80.7 dBc at tt, 85.4 dBc at ss_cold, 73.4 dBc at ss_hot and 74.5 dBc at ff_hot.
@@ -268,7 +267,7 @@ th_bootsw changing with the input. The 64-sample transistor bench ``sfdr`` read 
 73.5 dBc at the same corners in the CI run of commit bbc4eaa.
 
 Rejection against the code and the ripple frequency (``scripts/model_sweeps.py``), side p's Cs 0.28
-% large and nothing else unmatched: the best code is 19 at every corner, with 80.0 to 80.9 dB, and
+% large and nothing else unmatched: the best code is 19 at every corner, with 80.4 to 81.6 dB, and
 rejection stays at 50 dB or more from code 13 (14 at ff_hot) to code 25. At code 19 it is the same
 from 0.1 to 2.45 MHz, because the only imbalance left is the ratio residual, which acts alike at
 every frequency. The S2 path and the amplifier's supply rejection enter only through mismatch, which

@@ -19,7 +19,7 @@ five-bit code on side n, so that ripple on the supply and on the input common mo
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3936b83 with an empty
+The figures below come from one run of `.ci/run` on a clean clone of commit 8fe3795 with an empty
 HOME, which runs `signoff run` on every configuration in `signoff/`. In the whole circuit
 (`signoff/mudth.toml`) th_bootsw and th_caparray are simulated from their extracted layouts (Magic,
 capacitance only), and th_clkgen, th_switches, th_ota, th_cmfb and th_bias from their schematics;
@@ -38,7 +38,8 @@ row at every corner.
 | power, bench bias included | at most 2.2 mW | 1.182 mW | tt | func | extracted core | met |
 | settling, 90 ns after the hold edge | at most 1 mV | 0.033 mV | ss_cold | settle | extracted core | met |
 | sfdr, 2.42 MHz full scale | at least 66 dBc | 73.0 dBc | ss_hot | sfdr | extracted core | met |
-| residual_mismatch after trim | at most 0.1 % | 0.050 % | ss_cold, draw 2 | trim | extracted core | met |
+| residual_mismatch after trim, noiseless | at most 0.1 % | 0.050 % | ss_hot, draw 2 | trim | extracted core | met |
+| trim_noise_residual, with test-mode noise (own row, estimate) | at most 0.1 % | 0.090 % | ff_hot, 1 of 40 parts | trim_noise | model, extracted core noise | met |
 | mid_code_mismatch (reported) | none | 0.048 % | ff_hot, draw 1 | trim | extracted core | stretch |
 | rejection after trim, each path | at least 50 dB | 66.1 dB | tt, draw 5 | trim | extracted core | met |
 | rejection_stretch | at least 60 dB | 66.1 dB | tt, draw 5 | trim | extracted core | stretch, met |
@@ -46,13 +47,13 @@ row at every corner.
 | dm_phase_margin, hold and test mode | at least 60 deg | 65.0 deg | tt, 125 C | stab | extracted core | met |
 | cm_phase_margin, hold and test mode | at least 60 deg | 85.0 deg | ss_cold, 125 C | stab | extracted core | met |
 | startup | at most 5 us | 3.70 us | ss_cold | startup | extracted core | met |
-| model_agreement, both ripples | at most 3 dB | 1.28 dB (54.08 and 55.35 dB) | tt | model | model and extracted core | met |
+| model_agreement, both ripples | at most 3 dB | 1.28 dB (54.07 and 55.35 dB) | tt | model | model and extracted core | met |
 | device_voltage (own row) | at most 1.98 V | 2.0715 V | ff_hot | stress | extracted core | open after four attempts |
-| trim_floor (own row) | at most 2.5 uV | 0.83 uV | ff_hot, draw 5 | trim | extracted core | met |
-| fgmt_error (own row) | within 0.03 % | -0.058 % | ss_cold, draw 2 | trim | extracted core | open, attempts recorded |
+| trim_floor (own row) | at most 2.5 uV | 0.012 uV | ss_cold, draw 5 | trim | extracted core | met |
+| fgmt_error (own row) | within 0.03 % | -0.050 % | ss_hot, draw 2 | trim | extracted core | open, attempts recorded |
 | startup_slow, 10 us ramp (own row) | at most 5 us | 0.113 us | ff_hot | startup_slow | extracted core | met |
-| residual_side_p_high (own row) | at most 0.1 % | 0.029 % | tt | trim_high | extracted core | met |
-| residual_side_p_low (own row) | at most 0.1 % | 0.039 % | ff_hot | trim_low | extracted core | met |
+| residual_side_p_high (own row) | at most 0.1 % | 0.049 % | ss_cold | trim_high | extracted core | met |
+| residual_side_p_low (own row) | at most 0.1 % | 0.056 % | tt | trim_low | extracted core | met |
 | cm_step_forced_codes (own row) | at most 2 fF | 0.49 fF | tt | cm_step | extracted core | met |
 | cm_gain_prediction (own row) | at most 0.03 % | 0.011 % | tt | cm_step | extracted core | met |
 | trim_lsb, mean trim step (own row) | at most 0.1 % | 0.0947 % | ff_hot | model_trim | model | met |
@@ -60,6 +61,16 @@ row at every corner.
 | tester_self_check (own row) | at most 3 of 63 | 0 | one part | selfcheck | model | met |
 | model_trim_t2_open (own row) | 0 | 0 | one part | selfcheck | model | met |
 | tester_reset_run (own row) | 0 unknown bits | 0 | Icarus | tester_reset | logic | met |
+
+The residual row comes from noiseless transients, because ngspice's devices are silent in transient.
+The bench `trim_noise` carries each corner's test-mode .noise into the tester's readings on 40 model
+parts, and its row `trim_noise_residual` is an estimate from .noise (`doc/tester.rst`, Noise). The
+tester reads the output that follows the floating node, through a 40 ns filter, and averages three
+triangles a plate. On the differential output that it read before, the same bench refused 26 of 40
+parts and left 1.20 % at tt (`doc/failures.rst`). The tester keeps a code unless a neighbour lowers the
+predicted residual by more than 0.3 of a step, which keeps the noise from carrying a part across the
+longest steps and leaves a noiseless part up to about 0.06 % off. The side p high and low rows read
+0.049 % at ss_cold and 0.056 % at tt where the tester predicted 0.043 % and 0.034 % for the next code.
 
 The rejection row judges three windows of each trim run, the common-mode ripple alone, both ripples
 and the supply ripple alone. In the model bench the supply path alone reads 82.0 dB on the model
@@ -75,33 +86,39 @@ kit's KLayout deck and in Magic's rules and an LVS match (`signoff run signoff/t
 th_caparray, `tests/faults/trim_step_width.patch` fails trim_lsb on the model, and
 `tests/faults/tester_code_sign.patch` fails tester_self_check.
 
-The whole of `.ci/run` took 31.0 minutes on 8 cores and 225 minutes of processor time (user and
-system), over the aim of 30 minutes and 100 processor-minutes. The table gives the minutes of each
+The whole of `.ci/run` took 79.3 minutes on 8 cores and 572 minutes of processor time (user and
+system), far over the aim of 30 minutes and 100 processor-minutes. The table gives the minutes of each
 bench, summed over its runs from the times at which signoff wrote each run's command line and log
 (`scripts/bench_times.py`); each run is one single-threaded ngspice, so its minutes stand for its
-processor time. The trim runs at ss_cold take about 7 minutes each, near their old cost, because the
-three ripple windows add 2 µs of normal operation and the clock edges set most of the time steps
-(`doc/failures.rst`, attempts at the trim bench's cost).
+processor time. The trim runs cost most of it. Three triangles a plate against the test-mode noise
+make a trim run's transient 29.4 µs, against 18.6 µs with one, and a trim that stops at its code
+21.4 µs, against 10.6 µs. In test mode the clock's edges and the meter's sample-and-hold set most of
+the time steps (`doc/failures.rst`, attempts at the trim bench's cost). The benches that did not change
+(func, stab, sfdr, startup) took 1.4 to 1.6 times their minutes of the CI run of commit 3936b83; that
+this machine runs slower than that one is a guess that no run here checked. The longest trim run took
+22.4 minutes, and the trim benches and the model bench have a time-out of 60 minutes in place of
+signoff's 30.
 
 | Configuration | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|---|
-| mudth | trim | 20 | 135.3 | 7.2 |
-| mudth | trim_low | 4 | 15.1 | 3.9 |
-| mudth | trim_high | 4 | 15.0 | 3.8 |
-| mudth | stab | 12 | 13.8 | 1.4 |
-| mudth | sfdr | 4 | 12.1 | 3.3 |
-| mudth | model | 1 | 7.2 | 7.2 |
-| mudth | startup_slow | 2 | 4.9 | 2.5 |
-| mudth | startup | 4 | 4.7 | 1.2 |
-| mudth | func | 4 | 4.0 | 1.1 |
-| mudth | cm_step | 1 | 1.8 | 1.8 |
-| mudth | settle | 4 | 1.8 | 0.5 |
-| mudth | noise | 4 | 1.6 | 0.4 |
-| mudth | selfcheck | 1 | 1.4 | 1.4 |
-| mudth | model_trim | 4 | 1.3 | 0.4 |
-| mudth | stress | 1 | 0.4 | 0.4 |
+| mudth | trim | 20 | 384.1 | 22.4 |
+| mudth | trim_high | 4 | 42.6 | 11.5 |
+| mudth | trim_low | 4 | 37.1 | 10.9 |
+| mudth | stab | 12 | 20.4 | 2.2 |
+| mudth | sfdr | 4 | 19.3 | 5.3 |
+| mudth | model | 1 | 15.9 | 15.9 |
+| mudth | trim_noise | 4 | 14.9 | 4.1 |
+| mudth | startup_slow | 2 | 7.1 | 3.6 |
+| mudth | startup | 4 | 6.8 | 1.9 |
+| mudth | func | 4 | 5.9 | 1.9 |
+| mudth | selfcheck | 1 | 3.1 | 3.1 |
+| mudth | settle | 4 | 2.3 | 0.6 |
+| mudth | cm_step | 1 | 2.1 | 2.1 |
+| mudth | noise | 4 | 2.1 | 0.6 |
+| mudth | model_trim | 4 | 1.5 | 0.4 |
+| mudth | stress | 1 | 0.5 | 0.5 |
 | th_caparray, th_bootsw, tester_reset | | 5 | under 0.1 | |
-| all | | 75 | 220.4 | |
+| all | | 79 | 565.9 | |
 
 ## Use
 
