@@ -344,10 +344,11 @@ unchanged. In the stand-in the last is a drift rate that grows with the time the
 (``DriftRise``), and the side's e must then stay within 0.002 % of its true value. Whole sequences
 against the stand-in trim to their expected codes, and refused ones end with ``fault`` and no code
 written. A reading with its 16 low bits lost in the Cf up leg of side n, or in the Cs up leg of side p
-(``GlitchNs`` of the stand-in), must leave the code and e_p as they are without it.
+(``GlitchNs`` of the stand-in), must leave the code and e_p as they are without it, and must be the
+one reading that the tester leaves out.
 
 The planted fault ``tests/faults/tester_code_sign.patch`` reverses the sign of the first code in
-``first_code``. With it applied to a copy of the tree, 17 of the 96 checks of this testbench fail
+``first_code``. With it applied to a copy of the tree, 17 of the 97 checks of this testbench fail
 (side p 0.3 % large ends at code 14 in place of 19).
 
 The reset run checks the tester's pins for unknown bits and its restart, again against the

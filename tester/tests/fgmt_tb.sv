@@ -86,8 +86,8 @@ module fgmt_tb;
   fgmt_case #(.CsP(1.0001 * Cf)) near_mid (done[12], fault[12], status[12], code[12], written[12]);
   fgmt_case #(.CsP(1.003 * Cf), .DriftRise(2.0e-9)) drift_rise (done[13], fault[13], status[13], code[13],
                                                                written[13]);
-  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(17113.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
-  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2113.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(18233.0)) glitch_n (done[14], fault[14], status[14], code[14], written[14]);
+  fgmt_case #(.CsP(1.003 * Cf), .GlitchNs(2433.0)) glitch_p (done[15], fault[15], status[15], code[15], written[15]);
   fgmt_case #(.CsP(0.998 * Cf), .StuckHigh(4)) stuck_bit (done[16], fault[16], status[16], code[16], written[16]);
 
   task automatic expect_trim(input int index, input string name, input int target);
@@ -300,6 +300,9 @@ module fgmt_tb;
     check(fault[16] && status[16] == BadStep && code[16] == MidCode,
           "bit 4 of side n stuck high at first code 14 is refused and left at mid code");
     check(near(glitch_p.tester.error_p, matched_p_large_error(), 1e-6), "a glitch leaves e_p as it was");
+    // each glitch lands on a reading of its leg (index 4), and that reading alone is left out
+    check(glitch_p.tester.dropped == 1 && glitch_n.tester.dropped == 1 && p_large.tester.dropped == 0,
+          "each glitch is the one reading left out");
     check(near(drift_rise.tester.error_p, 2.0 * 0.003 / 2.003, 2e-5) && near(drift_rise.tester.error_n_mid, 0.0, 2e-5),
           "drift rising through the ramps does not enter e");
 
